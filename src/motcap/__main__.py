@@ -1,0 +1,5 @@
+import sys
+
+from motcap.cli import main
+
+sys.exit(main())

@@ -1,0 +1,122 @@
+"""Folded-cascode main OTA with an NMOS input pair and a differential difference CMFB."""
+
+from motcap import netlist, route
+from motcap.primitives.cascode_mirror import cascode_mirror
+from motcap.primitives.diff_pair import STYLES, diff_pair
+from motcap.primitives.mosfet import Finger, chain, mosfet
+
+NAME = "fc_ota"
+# The outn half of every symmetric row is the mirror image of the outp half.
+MIRROR = {"fp": "fn", "np": "nn", "outp": "outn", "ct1": "ct2", "iaux1": "iaux2",
+          "MCT1": "MCT2", "MNS1": "MNS2", "MNK1": "MNK2", "MPK1": "MPK2", "MPA1": "MPA2", "MP1": "MP2",
+          "MPC1": "MPC2"}
+PORTS = ["inp", "inn", "outp", "outn", "cmsp", "cmsn", "vcmo", "ibias", "iaux1", "iaux2", "vdda", "vssa"]
+
+
+def read(design):
+    """Every size of the design file, checked, as plain values."""
+    sizes = {}
+    for group in ("input_pair", "nmos_mirror", "nmos_cascode", "nmos_cascode_bias", "pmos_source",
+                  "pmos_cascode", "pmos_cascode_bias", "cmfb_pair", "cmfb_load"):
+        sizes[group] = design.group(group)
+    style = design.table("input_pair.style")
+    if style not in STYLES:
+        design.fail("input_pair.style", style, f"not one of {', '.join(STYLES)}")
+    sizes["input_fingers"] = design.count("input_pair.fingers", 4 if style == "common_centroid" else 2)
+    sizes["input_style"] = style
+    sizes["cmfb_pair_fingers"] = design.count("cmfb_pair.fingers", 2)
+    for group, keys in (("nmos_mirror", ("sink", "tail", "reference", "pmos_bias", "cascode_bias", "cmfb_tail")),
+                        ("nmos_cascode", ("output", "reference", "pmos_bias")),
+                        ("pmos_source", ("fixed", "controlled", "aux", "reference", "cascode_bias")),
+                        ("pmos_cascode", ("output", "reference"))):
+        for key in keys:
+            sizes[f"{group}.{key}"] = design.count(f"{group}.fingers.{key}")
+    sizes["tail_fingers"] = design.count("nmos_mirror.fingers.tail", 2)
+    for group in ("nmos_cascode_bias", "pmos_cascode_bias", "cmfb_load"):
+        sizes[f"{group}.fingers"] = design.count(f"{group}.fingers")
+    return sizes
+
+
+def build(layout, design):
+    """The fc_ota cell and its schematic netlist from a Design."""
+    size = read(design)
+    fingers = lambda key: size[key]
+
+    # NMOS BIAS
+    model, w, l = size["nmos_mirror"]
+    cascode_model, cascode_w, cascode_l = size["nmos_cascode"]
+    nmos_bias = cascode_mirror(
+        layout, f"{NAME}_nmos_bias", model, w, l, "ibias", "vssa", "vssa",
+        [("MB2", "xb2", fingers("nmos_mirror.pmos_bias")), ("MB1", "xb", fingers("nmos_mirror.reference")),
+         ("MB3", "vbpc", fingers("nmos_mirror.cascode_bias"))],
+        cascode={"model": cascode_model, "w": cascode_w, "l": cascode_l, "gate": "vbnc",
+                 "branches": [("MB2K", "xb2", "vbp", fingers("nmos_cascode.pmos_bias")),
+                              ("MB1K", "xb", "ibias", fingers("nmos_cascode.reference"))]})
+    model, w, l = size["nmos_cascode_bias"]
+    nmos_diode = mosfet(layout, f"{NAME}_nmos_diode", model, w, l, fingers("nmos_cascode_bias.fingers"),
+                        "vbnc", "vbnc", "vssa", "vssa", device="MBD")
+
+    # NMOS SINKS, TAIL AND CASCODES
+    model, w, l = size["nmos_mirror"]
+    nmos_main = cascode_mirror(
+        layout, f"{NAME}_nmos_main", model, w, l, "ibias", "vssa", "vssa",
+        [("MCT1", "ct1", fingers("nmos_mirror.cmfb_tail")), ("MNS1", "np", fingers("nmos_mirror.sink")),
+         ("MTAIL", "tail", fingers("tail_fingers") // 2)],
+        cascode={"model": cascode_model, "w": cascode_w, "l": cascode_l, "gate": "vbnc",
+                 "branches": [("MNK1", "np", "outp", fingers("nmos_cascode.output"))]},
+        mirror=MIRROR)
+
+    # INPUT PAIR AND CMFB PAIRS
+    model, w, l = size["input_pair"]
+    pair = diff_pair(layout, f"{NAME}_input_pair", model, w, l, size["input_fingers"], "inp", "inn", "fn", "fp",
+                     "tail", "vssa", style=size["input_style"], devices=("MIN1", "MIN2"))
+    model, w, l = size["cmfb_pair"]
+    sense_p = diff_pair(layout, f"{NAME}_cmfb_p", model, w, l, size["cmfb_pair_fingers"], "cmsp", "vcmo", "cmx",
+                        "vcmfb", "ct1", "vssa", style="interdigitated", devices=("MC1", "MC2"))
+    sense_n = diff_pair(layout, f"{NAME}_cmfb_n", model, w, l, size["cmfb_pair_fingers"], "vcmo", "cmsn", "vcmfb",
+                        "cmx", "ct2", "vssa", style="interdigitated", devices=("MC4", "MC3"))
+
+    # PMOS CASCODES
+    model, w, l = size["pmos_cascode"]
+    pmos_cascode = chain(layout, f"{NAME}_pmos_cascode", model, w, l,
+                         [Finger(f"{NAME}_pmos_cascode_dummy_0", "vdda", "fp", "fp")]
+                         + [Finger(f"MPK1_{index}", "vbpc", "fp", "outp") for index in range(fingers("pmos_cascode.output"))],
+                         "vdda", mirror=MIRROR)
+
+    # PMOS SOURCES
+    model, w, l = size["pmos_source"]
+    units = [("MPA1", "vbp", "iaux1", "pmos_source.aux"), ("MP1", "vbp", "fp", "pmos_source.fixed"),
+             ("MPC1", "vcmfb", "fp", "pmos_source.controlled")]
+    source_fingers = [Finger(f"{NAME}_pmos_main_dummy_0", "vdda", "vdda", "vdda")]
+    for device, gate, drain, key in units:
+        source_fingers += [Finger(f"{device}_{index}", gate, "vdda", drain) for index in range(fingers(key))]
+    pmos_main = chain(layout, f"{NAME}_pmos_main", model, w, l, source_fingers, "vdda", mirror=MIRROR)
+
+    # PMOS BIAS AND CMFB LOADS
+    cascode_model, cascode_w, cascode_l = size["pmos_cascode"]
+    pmos_bias = cascode_mirror(
+        layout, f"{NAME}_pmos_bias", model, w, l, "vbp", "vdda", "vdda",
+        [("MPB3", "vbnc", fingers("pmos_source.cascode_bias")), ("MPB1", "yb", fingers("pmos_source.reference"))],
+        cascode={"model": cascode_model, "w": cascode_w, "l": cascode_l, "gate": "vbpc",
+                 "branches": [("MPB1K", "yb", "vbp", fingers("pmos_cascode.reference"))]})
+    model, w, l = size["pmos_cascode_bias"]
+    pmos_diode = mosfet(layout, f"{NAME}_pmos_diode", model, w, l, fingers("pmos_cascode_bias.fingers"),
+                        "vbpc", "vbpc", "vdda", "vdda", device="MPBD")
+    model, w, l = size["cmfb_load"]
+    count = fingers("cmfb_load.fingers")
+    loads = chain(layout, f"{NAME}_cmfb_load", model, w, l,
+                  [Finger(f"{NAME}_cmfb_load_dummy0", "vdda", "vdda", "vdda")]
+                  + [Finger(f"MCX_{index}", "cmx", "vdda", "cmx") for index in range(count)]
+                  + [Finger(f"MCD_{index}", "vcmfb", "vdda", "vcmfb") for index in range(count)]
+                  + [Finger(f"{NAME}_cmfb_load_dummy1", "vdda", "vdda", "vdda")], "vdda")
+
+    rows = [
+        route.Row("nmos_bias", "ptap", "vssa", route.side_by_side(nmos_bias, nmos_diode)),
+        route.Row("nmos_main", "ptap", "vssa", route.side_by_side(nmos_main)),
+        route.Row("input", "ptap", "vssa", route.side_by_side(sense_p, pair, sense_n)),
+        route.Row("pmos_cascode", "ntap", "vdda", route.side_by_side(pmos_cascode)),
+        route.Row("pmos_main", "ntap", "vdda", route.side_by_side(pmos_main)),
+        route.Row("pmos_bias", "ntap", "vdda", route.side_by_side(pmos_bias, pmos_diode, loads)),
+    ]
+    top = route.assemble(layout, NAME, rows, PORTS)
+    return top, netlist.subckt(NAME, PORTS, top.devices)

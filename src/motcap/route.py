@@ -1,0 +1,241 @@
+"""Rows of ringed device groups with routing channels between them.
+
+Every terminal rises on a met3 stub to a met2 track in the channel above its row. A net that has
+terminals in more than one row joins its tracks through a met3 column. Stubs and columns share
+one grid of vertical slots, and no two of them overlap in a slot.
+"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from motcap import draw, tech
+from motcap.primitives.base import Drawn, Terminal
+from motcap.primitives.guard_ring import guard_ring
+
+CHANNEL_MARGIN = 0.45
+SLOT_MARGIN = 0.2      # slot centre to the end of the strip it lands on
+TRACK_END = 0.2
+ITEM_GAP = 1.0
+
+
+class RouteError(RuntimeError):
+    """The router found no room."""
+
+
+@dataclass
+class Placement:
+    drawn: Drawn
+    dx: float
+    dy: float
+    left: float    # the x range that the item owns, for its terminals to reach into
+    right: float
+
+
+@dataclass
+class Row:
+    name: str
+    ring: str          # ptap or ntap
+    body: str
+    items: list = field(default_factory=list)   # Placement
+
+
+@dataclass
+class Stub:
+    net: str
+    row: int
+    slot: int
+    terminal: Terminal
+
+
+def owned_width(item):
+    """Room for one stub a terminal beside the item."""
+    return max(item.bbox().width(), len(item.terminals) * tech.SLOT_PITCH + 2 * SLOT_MARGIN)
+
+
+def side_by_side(*drawn, gap=ITEM_GAP, dy=0.0):
+    """Items placed left to right, each centred in the width it owns, bottoms aligned."""
+    items, x = [], 0.0
+    for item in drawn:
+        box, width = item.bbox(), owned_width(item)
+        dx = tech.snap(x + (width - box.width()) / 2 - box.left)
+        items.append(Placement(item, dx, tech.snap(dy - box.bottom), tech.snap(x), tech.snap(x + width)))
+        x += width + gap
+    return items
+
+
+def slot_x(slot):
+    return round(slot * tech.SLOT_PITCH, 6)
+
+
+def _build_row(layout, prefix, row):
+    cell = layout.create_cell(f"{prefix}_{row.name}")
+    content = db.DBox()
+    for place in row.items:
+        box = place.drawn.bbox().moved(db.DVector(place.dx, place.dy))
+        content += db.DBox(place.left, box.bottom, place.right, box.top)
+    shift = tech.snap(-content.center().x)
+    terminals, devices = [], []
+    for place in row.items:
+        item, dx, dy = place.drawn, place.dx, place.dy
+        cell.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(db.DVector(dx + shift, dy))))
+        for terminal in item.terminals:
+            moved = terminal.moved(dx + shift, dy)
+            if terminal.layer != tech.MET1:
+                moved.reach = db.DBox(place.left + shift, moved.reach.bottom, place.right + shift, moved.reach.top)
+            terminals.append(moved)
+        devices += [device.moved(dx + shift, dy) for device in item.devices]
+    content = content.moved(db.DVector(shift, 0))
+    inner = content.enlarged(tech.RING_CLEARANCE, tech.RING_CLEARANCE)
+    inner = db.DBox(tech.snap(inner.left - tech.GRID), tech.snap(inner.bottom - tech.GRID),
+                    tech.snap(inner.right + tech.GRID), tech.snap(inner.top + tech.GRID))
+    ring = guard_ring(layout, f"{prefix}_{row.name}_ring", inner, row.ring, row.body)
+    cell.insert(db.DCellInstArray(ring.cell.cell_index(), db.DTrans()))
+    terminals += ring.terminals
+    return Drawn(cell, terminals, devices, nwell=ring.nwell)
+
+
+class Slots:
+    """Which vertical levels each slot already carries."""
+
+    def __init__(self):
+        self.used = {}
+
+    def free(self, slot, levels):
+        return not (self.used.get(slot, set()) & levels)
+
+    def take(self, slot, levels):
+        self.used.setdefault(slot, set()).update(levels)
+
+    def nearest(self, centre, low, high, levels):
+        """The free slot in low..high nearest to centre (an x in um)."""
+        order = sorted(range(low, high + 1), key=lambda slot: (abs(slot_x(slot) - centre), abs(slot)))
+        for slot in order:
+            if self.free(slot, levels):
+                return slot
+        return None
+
+
+def assemble(layout, name, rows, ports):
+    """Place rows bottom to top, ring each, and route every net. Returns the top cell's Drawn."""
+    top = layout.create_cell(name)
+    built = [_build_row(layout, name, row) for row in rows]
+    slots = Slots()
+
+    # STUBS
+    stubs = []
+    for index, row in enumerate(built):
+        levels = {2 * index, 2 * index + 1}
+        order = sorted(row.terminals, key=lambda terminal: (terminal.reach.width(), terminal.reach.center().x))
+        for terminal in order:
+            low = int(-(-(terminal.reach.left + SLOT_MARGIN) // tech.SLOT_PITCH))
+            high = int((terminal.reach.right - SLOT_MARGIN) // tech.SLOT_PITCH)
+            slot = slots.nearest(terminal.drawn.center().x, low, high, levels)
+            if slot is None:
+                raise RouteError(f"{name}: no free slot for {terminal.net} in row {rows[index].name}")
+            slots.take(slot, levels)
+            stubs.append(Stub(terminal.net, index, slot, terminal))
+
+    # COLUMNS
+    rows_of = {}
+    for stub in stubs:
+        rows_of.setdefault(stub.net, set()).add(stub.row)
+    columns = {}
+    for net in sorted(rows_of, key=lambda net: -(max(rows_of[net]) - min(rows_of[net]))):
+        low, high = min(rows_of[net]), max(rows_of[net])
+        if low == high:
+            continue
+        levels = set(range(2 * low + 1, 2 * high + 2))
+        xs = [slot_x(stub.slot) for stub in stubs if stub.net == net]
+        centre = sum(xs) / len(xs)
+        span = int(max(abs(x) for x in xs) / tech.SLOT_PITCH) + 40
+        slot = slots.nearest(centre, -span, span, levels)
+        if slot is None:
+            raise RouteError(f"{name}: no free slot for the column of {net}")
+        slots.take(slot, levels)
+        columns[net] = (slot, low, high)
+
+    # TRACKS
+    tracks = []   # per channel: {net: (track index, low slot, high slot)}
+    for index in range(len(built)):
+        spans = {}
+        for stub in stubs:
+            if stub.row == index:
+                spans.setdefault(stub.net, []).append(stub.slot)
+        for net, (slot, low, high) in columns.items():
+            if net in spans:
+                spans[net].append(slot)
+        placed, ends = {}, []
+        for net in sorted(spans, key=lambda net: (min(spans[net]), net)):
+            first, last = min(spans[net]), max(spans[net])
+            track = next((number for number, end in enumerate(ends) if end < first), len(ends))
+            if track == len(ends):
+                ends.append(last)
+            else:
+                ends[track] = last
+            placed[net] = (track, first, last)
+        tracks.append(placed)
+
+    # VERTICAL PLACEMENT
+    row_y, track_y, y = [], [], 0.0
+    for index, row in enumerate(built):
+        box = row.bbox()
+        row_y.append(tech.snap(y - box.bottom))
+        y += box.height()
+        count = max([track for track, _, _ in tracks[index].values()], default=0) + 1
+        base = y + CHANNEL_MARGIN
+        track_y.append([tech.snap(base + number * tech.TRACK_PITCH) for number in range(count)])
+        y = base + (count - 1) * tech.TRACK_PITCH + CHANNEL_MARGIN
+        y = tech.snap(y)
+
+    # ROWS AND WELLS
+    devices = []
+    for index, row in enumerate(built):
+        top.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(db.DVector(0, row_y[index]))))
+        devices += [device.moved(0, row_y[index]) for device in row.devices]
+    for index in range(len(built) - 1):
+        below, above = built[index], built[index + 1]
+        if below.nwell and above.nwell:
+            low_box = below.bbox().moved(db.DVector(0, row_y[index]))
+            high_box = above.bbox().moved(db.DVector(0, row_y[index + 1]))
+            left, right = max(low_box.left, high_box.left), min(low_box.right, high_box.right)
+            draw.box(top, tech.NWELL, left, low_box.top - 1.0, right, high_box.bottom + 1.0)
+
+    # STUBS, EXTENSIONS AND VIAS
+    half = tech.STUB_WIDTH / 2
+    for stub in stubs:
+        terminal = stub.terminal.moved(0, row_y[stub.row])
+        x = slot_x(stub.slot)
+        y0 = terminal.drawn.center().y
+        track, _, _ = tracks[stub.row][stub.net]
+        y1 = track_y[stub.row][track]
+        reach = {tech.MET2: tech.VIA2_SIZE / 2 + tech.MET2_VIA2_END, tech.LI1: 0.125, tech.MET1: 0}[terminal.layer]
+        if reach and (x - reach < terminal.drawn.left or x + reach > terminal.drawn.right):
+            draw.box(top, terminal.layer, min(terminal.drawn.left, x - reach), terminal.drawn.bottom,
+                     max(terminal.drawn.right, x + reach), terminal.drawn.top)
+        draw.via_stack(top, x, y0, terminal.layer, tech.MET3)
+        draw.box(top, tech.MET3, x - half, y0 - half, x + half, y1 + half)
+        draw.centred(top, tech.VIA2, x, y1, tech.VIA2_SIZE, tech.VIA2_SIZE)
+    for net, (slot, low, high) in columns.items():
+        x = slot_x(slot)
+        y0 = track_y[low][tracks[low][net][0]]
+        y1 = track_y[high][tracks[high][net][0]]
+        draw.box(top, tech.MET3, x - half, y0 - half, x + half, y1 + half)
+        for channel in range(low, high + 1):
+            if net in tracks[channel]:
+                draw.centred(top, tech.VIA2, x, track_y[channel][tracks[channel][net][0]], tech.VIA2_SIZE, tech.VIA2_SIZE)
+
+    # TRACKS AND LABELS
+    labelled = set()
+    for channel, placed in enumerate(tracks):
+        for net, (track, first, last) in sorted(placed.items()):
+            y = track_y[channel][track]
+            draw.box(top, tech.MET2, slot_x(first) - TRACK_END, y - tech.TRACK_WIDTH / 2,
+                     slot_x(last) + TRACK_END, y + tech.TRACK_WIDTH / 2)
+            if net in ports and net not in labelled:
+                draw.label(top, tech.MET2, net, slot_x(first), y)
+                labelled.add(net)
+    missing = [port for port in ports if port not in labelled]
+    if missing:
+        raise RouteError(f"{name}: ports with no terminal: {', '.join(missing)}")
+    return Drawn(top, [], devices)
