@@ -27,7 +27,7 @@ def spoil(designs, section, key, value):
     lines, inside, done = path.read_text().splitlines(), False, False
     for index, line in enumerate(lines):
         if line.startswith("["):
-            inside = line.strip() == f"[{section}]"
+            inside = line.split("#")[0].strip() == f"[{section}]"
         elif inside and re.match(rf"{key}\s*=", line):
             lines[index], done = f"{key} = {value}", True
     assert done, (section, key)

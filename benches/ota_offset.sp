@@ -1,0 +1,23 @@
+main OTA offset in unity-gain feedback
+vdd vdda 0 {vdd}
+vss vssa 0 0
+iref vdda ibias {ibias}
+voutcm vcmo 0 {vcmo}
+vaux1 iaux1 0 0.7
+vaux2 iaux2 0 0.7
+xdut inp inn outp outn cmsp cmsn vcmo ibias iaux1 iaux2 vdda vssa fc_ota
+vsensep cmsp outp 0
+vsensen cmsn outn 0
+
+* LEVEL-SHIFTED FEEDBACK
+* Each input follows the opposite output, shifted from vcmo to vcmi.
+vshift shift 0 {vcmi}
+einn inn shift outp vcmo 1
+einp inp shift outn vcmo 1
+
+.control
+op
+let offset_mv = v(outp,outn)*1000
+print offset_mv
+.endc
+.end
