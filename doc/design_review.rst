@@ -50,7 +50,7 @@ as it stands.
        unity-gain frequency, so neither planted fault is caught.
      - high
      - assist_ratio row for the first. For the second, the fault stays in and a miss is listed: the
-       halved pair still gives 122.2 MHz at ss and 125 C against 120 MHz.
+       halved pair still gives 121.8 MHz at ss and 125 C against 120 MHz.
      - faults check of signoff run; miss listed in signoff/pending
      - open
    * - 6
@@ -70,7 +70,7 @@ as it stands.
      - high
      - The input pair gives 727 uS at ss and 125 C (four fingers of 181.8 uS each, from ota_op on the
        schematic, run as in doc/fc_ota.md).
-     - ota_ac, 161.8 MHz worst (ss, 125 C) into 600 fF after extraction
+     - ota_ac, 161.3 MHz worst (ss, 125 C) into 600 fF after extraction
      - closed
    * - 9
      - 470 uA for the main OTA and 90 uA for each auxiliary OTA make exactly 650 uA.
@@ -82,13 +82,13 @@ as it stands.
      - The CMFB loop closes inside the cell, so no bench can break it.
      - medium
      - Sense ports cmsp and cmsn; ota_ac breaks the loop there.
-     - ota_ac cmfb_phase_margin_deg, 66.8 deg worst (ss, -40 C)
+     - ota_ac cmfb_phase_margin_deg, 66.7 deg worst (ss, -40 C)
      - closed
    * - 11
      - The offset bench in plain unity feedback puts the inputs at vcmo.
      - low
      - Level shifts in ota_offset hold the inputs at vcmi.
-     - ota_offset, 3.43 mV sigma over 30 samples
+     - ota_offset, 4.20 mV sigma over 30 samples
      - closed
    * - 12
      - Netlists without AD, AS, PD and PS leave junction capacitance out of sizing.
@@ -110,8 +110,8 @@ as it stands.
      - medium
      - ota_ac also breaks both loops with the sampling-phase network and prints the lower common-mode
        margin; the differential loop there is held by the p1_phase_margin row. The case held: the
-       sampling-phase margin was the lower at every point, by about 9 deg.
-     - ota_ac after extraction: 66.8 deg (against 75.9 with 600 fF) and p1 66.1 deg at ss, -40 C;
+       sampling-phase margin was the lower at every point, by 8.9 to 9.6 deg.
+     - ota_ac after extraction: 66.7 deg (against 76.0 with 600 fF) and p1 66.3 deg at ss, -40 C;
        tests/test_benches.py checks both margins against worked loop gains, each the lower in turn
      - closed
    * - 15
@@ -129,5 +129,5 @@ as it stands.
      - fc_ota takes the whole reference and gives the auxiliary OTAs their bias from iaux1 and iaux2.
        vcmi, vcmo and ibias are set once, in benches/common.sp, for every bench. ota_ac prints the
        current at the same bias as the speed, held by the main_ota_current row.
-     - ota_ac current_ua, 314.9 uA worst (ff, -40 C), with 161.8 MHz worst in the same runs
+     - ota_ac current_ua, 314.9 uA worst (ff, -40 C), with 161.3 MHz worst in the same runs
      - closed

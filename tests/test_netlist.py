@@ -11,11 +11,12 @@ def test_junctions_of_a_three_finger_device_by_hand(layout):
     drawn = mosfet(layout, "m", "nfet_01v8", 2.0, 0.5, 3, "d", "g", "s", "vssa")
     first, middle, last = drawn.devices
 
-    # An end diffusion is 0.29 um long and all its own; a shared one is 0.28 um and split in two.
-    assert (first.as_, first.ps) == pytest.approx((0.29 * 2.0, 2 * (0.29 + 2.0)))
+    # An end diffusion is 0.055 + 0.17 + 0.06 = 0.285 um long (licon.11, licon.1, licon.5c) and all its
+    # own; a shared one is 0.055 + 0.17 + 0.055 = 0.28 um and split between two fingers.
+    assert (first.as_, first.ps) == pytest.approx((0.285 * 2.0, 2 * (0.285 + 2.0)))
     assert (first.ad, first.pd) == pytest.approx((0.28 * 2.0 / 2, 0.28 + 2.0))
     assert (middle.ad, middle.as_) == pytest.approx((0.28, 0.28))
-    assert (last.ad, last.pd) == pytest.approx((0.58, 4.58))
+    assert (last.ad, last.pd) == pytest.approx((0.57, 4.57))
 
 
 @pytest.mark.parametrize("fingers", [1, 4, 7])

@@ -6,17 +6,16 @@ import klayout.db as db
 
 from motcap import tech
 
-STACK = [tech.LI1, tech.MET1, tech.MET2, tech.MET3, tech.MET4]
-CUT_BELOW = {tech.MET1: tech.MCON, tech.MET2: tech.VIA1, tech.MET3: tech.VIA2, tech.MET4: tech.VIA3}
-CUT_SIZE = {tech.MCON: tech.MCON_SIZE, tech.VIA1: tech.VIA1_SIZE, tech.VIA2: tech.VIA2_SIZE, tech.VIA3: tech.VIA3_SIZE}
+STACK = [tech.LI1, tech.MET1, tech.MET2, tech.MET3]
+CUT_BELOW = {tech.MET1: tech.MCON, tech.MET2: tech.VIA1, tech.MET3: tech.VIA2}
+CUT_SIZE = {tech.MCON: tech.MCON_SIZE, tech.VIA1: tech.VIA1_SIZE, tech.VIA2: tech.VIA2_SIZE}
 
-# Pad (width, height) of each layer around the cut below or above it; the long side carries the end rule.
+# Pad (width, height) of each layer around the cuts below and above it; the height carries the end rule.
 PAD = {
-    tech.LI1: (0.17, 0.17),
-    tech.MET1: (0.32, 0.32),
-    tech.MET2: (0.32, 0.37),
+    tech.MET1: (max(tech.MCON_SIZE, tech.VIA1_SIZE + 2 * tech.MET1_VIA1_END),
+                max(tech.MCON_SIZE + 2 * tech.MET1_MCON_END, tech.VIA1_SIZE + 2 * tech.MET1_VIA1_END)),
+    tech.MET2: (tech.VIA1_SIZE + 2 * tech.MET2_VIA1_END, tech.VIA2_SIZE + 2 * tech.MET2_VIA2_END),
     tech.MET3: (tech.STUB_WIDTH, tech.STUB_WIDTH),
-    tech.MET4: (0.34, 0.38),
 }
 
 

@@ -1,9 +1,4 @@
-"""Rows of ringed device groups with routing channels between them.
-
-Every terminal rises on a met3 stub to a met2 track in the channel above its row. A net that has
-terminals in more than one row joins its tracks through a met3 column. Stubs and columns share
-one grid of vertical slots, and no two of them overlap in a slot.
-"""
+"""Rows of ringed device groups with routing channels between them."""
 
 from dataclasses import dataclass, field
 
@@ -17,6 +12,7 @@ CHANNEL_MARGIN = 0.45
 SLOT_MARGIN = 0.2      # slot centre to the end of the strip it lands on
 TRACK_END = 0.2
 ITEM_GAP = 1.0
+COLUMN_SEARCH = 40     # slots beyond the outermost stub that a column may move to
 
 
 class RouteError(RuntimeError):
@@ -117,7 +113,12 @@ class Slots:
 
 
 def assemble(layout, name, rows, ports):
-    """Place rows bottom to top, ring each, and route every net. Returns the top cell's Drawn."""
+    """Place rows bottom to top, ring each, and route every net. Returns the top cell's Drawn.
+
+    Every terminal rises on a met3 stub to a met2 track in the channel above its row. A net that
+    has terminals in more than one row joins its tracks through a met3 column. Stubs and columns
+    share one grid of vertical slots, and no two of them overlap in a slot.
+    """
     top = layout.create_cell(name)
     built = [_build_row(layout, name, row) for row in rows]
     slots = Slots()
@@ -148,7 +149,7 @@ def assemble(layout, name, rows, ports):
         levels = set(range(2 * low + 1, 2 * high + 2))
         xs = [slot_x(stub.slot) for stub in stubs if stub.net == net]
         centre = sum(xs) / len(xs)
-        span = int(max(abs(x) for x in xs) / tech.SLOT_PITCH) + 40
+        span = int(max(abs(x) for x in xs) / tech.SLOT_PITCH) + COLUMN_SEARCH
         slot = slots.nearest(centre, -span, span, levels)
         if slot is None:
             raise RouteError(f"{name}: no free slot for the column of {net}")

@@ -20,98 +20,56 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-CAPM = (89, 44)
-BOUNDARY = (235, 4)
 
-LABEL = {LI1: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-PIN = {LI1: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+LABEL = {LI1: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+PIN = {LI1: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
 
 # DIFFUSION AND TAP
-DIFF_WIDTH = 0.15             # difftap.1
 DIFFTAP_SPACE = 0.27          # difftap.3
-NWELL_WIDTH = 0.84            # nwell.1
-NWELL_SPACE = 1.27            # nwell.2a
-NWELL_PDIFF_ENCLOSURE = 0.18  # difftap.8
-NWELL_NDIFF_SPACE = 0.34      # difftap.9
 NWELL_NTAP_ENCLOSURE = 0.18   # difftap.10
-NWELL_PTAP_SPACE = 0.13       # difftap.11
 IMPLANT_ENCLOSURE = 0.125     # nsd.5a, psd.5a
-IMPLANT_WIDTH = 0.38          # nsdm.2, psdm.2
 LVTN_GATE_ENCLOSURE = 0.18    # lvtn.4b
 
 # POLY
-POLY_WIDTH = 0.15             # poly.1a
-POLY_SPACE = 0.21             # poly.2
-POLY_DIFF_SPACE = 0.075       # poly.4
-POLY_TAP_SPACE = 0.055        # poly.5
-DIFF_GATE_EXTENSION = 0.25    # poly.7
 POLY_ENDCAP = 0.13            # poly.8
 
 # LICON
 LICON_SIZE = 0.17             # licon.1
 LICON_SPACE = 0.17            # licon.2
-LICON_DIFF_ENCLOSURE = 0.04   # licon.5a
 LICON_DIFF_END = 0.06         # licon.5c
-LICON_TAP_END = 0.12          # licon.7
 LICON_POLY_ENCLOSURE = 0.05   # licon.8
 LICON_POLY_END = 0.08         # licon.8a
 LICON_GATE_SPACE = 0.055      # licon.11
-POLY_LICON_DIFF_SPACE = 0.235  # licon.14 with licon.9
 NPC_LICON_ENCLOSURE = 0.1     # licon.15
-NPC_WIDTH = 0.27              # npc.1
-NPC_DIFF_LICON_SPACE = 0.09   # licon.4
 
 # LOCAL INTERCONNECT
 LI_WIDTH = 0.17               # li.1
-LI_SPACE = 0.17               # li.3
 LI_LICON_END = 0.08           # li.5
 MCON_SIZE = 0.17              # ct.1
 MCON_SPACE = 0.19             # ct.2
 
 # METALS
 MET1_WIDTH = 0.14             # m1.1
-MET1_SPACE = 0.14             # m1.2
-MET1_MCON_ENCLOSURE = 0.03    # m1.4
 MET1_MCON_END = 0.06          # m1.5
 VIA1_SIZE = 0.15              # via.1a
-VIA1_SPACE = 0.17             # via.2
-MET1_VIA1_ENCLOSURE = 0.055   # via.4a
 MET1_VIA1_END = 0.085         # via.5a
-MET2_WIDTH = 0.14             # m2.1
-MET2_SPACE = 0.14             # m2.2
-MET2_VIA1_ENCLOSURE = 0.055   # m2.4
 MET2_VIA1_END = 0.085         # m2.5
 VIA2_SIZE = 0.2               # via2.1a
-VIA2_SPACE = 0.2              # via2.2
-MET2_VIA2_ENCLOSURE = 0.04    # via2.4
 MET2_VIA2_END = 0.085         # via2.4a
-MET3_WIDTH = 0.3              # m3.1
 MET3_SPACE = 0.3              # m3.2
 MET3_VIA2_ENCLOSURE = 0.065   # m3.4
-MET3_AREA = 0.24              # m3.6
-VIA3_SIZE = 0.2               # via3.1
-MET3_VIA3_ENCLOSURE = 0.06    # via3.4
-MET3_VIA3_END = 0.09          # via3.5
-MET4_VIA3_ENCLOSURE = 0.065   # m4.3
-
-# MIM
-CAPM_SPACE = 0.84             # capm.2a
-MET3_CAPM_ENCLOSURE = 0.14    # capm.3
-CAPM_VIA3_ENCLOSURE = 0.14    # capm.4
 
 # DRAWING PITCHES
 # Every stub and column sits on one of the vertical slots; tracks and buses are the horizontal grid.
-SLOT_PITCH = 0.7
-STUB_WIDTH = 0.34
+STUB_WIDTH = round(VIA2_SIZE + 2 * MET3_VIA2_ENCLOSURE + 2 * GRID, 3)
+SLOT_PITCH = 0.7              # stub and met3 space (0.64), rounded up
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.3
 BUS_PITCH = 0.45
 BUS_WIDTH = 0.3
 GATE_BAR_PITCH = 0.6
-SD_LENGTH = 2 * LICON_GATE_SPACE + LICON_SIZE   # contacted diffusion shared by two gates
-SD_END_LENGTH = 0.29                             # LICON_GATE_SPACE + LICON_SIZE + LICON_DIFF_END, on the grid
+SD_LENGTH = round(2 * LICON_GATE_SPACE + LICON_SIZE, 3)  # contacted diffusion shared by two gates
+SD_END_LENGTH = round(LICON_GATE_SPACE + LICON_SIZE + LICON_DIFF_END, 3)
 RING_TAP_WIDTH = 0.41
 RING_CLEARANCE = 0.5          # from ring to anything it encloses
 
@@ -124,10 +82,8 @@ DEVICES = {
 MIN_WIDTH = {"nfet_01v8": 0.42, "pfet_01v8": 0.42, "nfet_01v8_lvt": 0.42, "pfet_01v8_lvt": 0.42}
 MIN_LENGTH = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}
 
-
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
-
 
 def snap(value):
     return round(value / GRID) * GRID

@@ -118,35 +118,35 @@ the supply there. The supply current is 332.7 uA with the reference at both poin
 
 ## Figures after extraction
 
-Every figure below comes from the extracted netlist (Magic, wiring capacitance only, 388 fF in all)
+Every figure below comes from the extracted netlist (Magic, wiring capacitance only, 388.6 fF in all)
 in `signoff run signoff/sc_integrator.toml`, as `make signoff` runs it on this design file; the values
 are in build/signoff/sc_integrator/spec/values.csv. ota_ac loads each output with 600 fF and holds
 the inputs at vcmi. The common-mode margin is the lower of two loops broken at cmsp and cmsn, one with
 the 600 fF loads and one with the sampling-phase network (150 fF on each output, and Cint of 576 fF to
-a floating input node with 100 fF). In every run the sampling-phase loop was the lower, by about 9 deg.
+a floating input node with 100 fF). In every run the sampling-phase loop was the lower, by 8.9 to 9.6 deg.
 The p1 margin is the differential loop in that same network.
 
 | Corner | DC gain (dB) | UGF (MHz) | Phase margin (deg) | CMFB margin (deg) | p1 margin (deg) | Current (uA) |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 64.73 | 223.4 | 70.60 | 66.86 | 66.57 | 313.8 |
-| tt, 27 C | 63.30 | 194.5 | 71.14 | 67.14 | 67.16 | 312.8 |
-| tt, 125 C | 59.73 | 165.3 | 71.95 | 67.86 | 68.18 | 311.8 |
-| ss, -40 C | 64.84 | 218.7 | 70.32 | 66.80 | 66.11 | 312.8 |
-| ss, 27 C | 63.34 | 190.3 | 70.85 | 67.10 | 66.69 | 311.8 |
-| ss, 125 C | 59.56 | 161.8 | 71.64 | 67.86 | 67.69 | 310.9 |
-| ff, -40 C | 64.61 | 228.1 | 70.95 | 67.03 | 67.12 | 314.9 |
-| ff, 27 C | 63.26 | 198.8 | 71.50 | 67.27 | 67.72 | 313.8 |
-| ff, 125 C | 59.87 | 169.0 | 72.32 | 67.96 | 68.77 | 312.7 |
+| tt, -40 C | 64.73 | 222.7 | 70.68 | 66.73 | 66.73 | 313.8 |
+| tt, 27 C | 63.30 | 194.0 | 71.22 | 67.02 | 67.32 | 312.8 |
+| tt, 125 C | 59.73 | 164.8 | 72.03 | 67.76 | 68.33 | 311.8 |
+| ss, -40 C | 64.84 | 218.1 | 70.40 | 66.68 | 66.27 | 312.8 |
+| ss, 27 C | 63.34 | 189.8 | 70.93 | 66.99 | 66.85 | 311.8 |
+| ss, 125 C | 59.56 | 161.3 | 71.72 | 67.77 | 67.84 | 310.9 |
+| ff, -40 C | 64.61 | 227.4 | 71.03 | 66.89 | 67.28 | 314.9 |
+| ff, 27 C | 63.26 | 198.2 | 71.58 | 67.15 | 67.88 | 313.8 |
+| ff, 125 C | 59.87 | 168.4 | 72.40 | 67.85 | 68.92 | 312.7 |
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | dc_gain | at least 55 dB | 59.56 dB | ss, 125 C |
-| unity_gain_frequency | at least 120 MHz | 161.8 MHz | ss, 125 C |
-| phase_margin | at least 60 deg | 70.3 deg | ss, -40 C |
-| cmfb_phase_margin | at least 45 deg | 66.8 deg | ss, -40 C |
+| unity_gain_frequency | at least 120 MHz | 161.3 MHz | ss, 125 C |
+| phase_margin | at least 60 deg | 70.4 deg | ss, -40 C |
+| cmfb_phase_margin | at least 45 deg | 66.7 deg | ss, -40 C |
 | main_ota_current | at most 440 uA | 314.9 uA | ff, -40 C |
-| p1_phase_margin | at least 45 deg | 66.1 deg | ss, -40 C |
-| offset_sigma (stretch) | measured | 3.43 mV | tt, 30 samples |
+| p1_phase_margin | at least 45 deg | 66.3 deg | ss, -40 C |
+| offset_sigma (stretch) | measured | 4.20 mV | tt, 30 samples |
 
 The current is that of the vdda pin with both bias outputs loaded by 0.7 V, without the reference.
 The integrator's own load is about 750 fF a side, so its unity-gain frequency there is about a fifth
@@ -163,7 +163,7 @@ met2 track in the channel above its row, and nets that span rows join through me
 ## Planted fault
 
 half_input_pair halves the input-pair finger width that the generator reads. It is not caught by the
-unity-gain frequency row: the halved pair still gives 122.2 MHz at ss and 125 C, against 120 MHz,
+unity-gain frequency row: the halved pair still gives 121.8 MHz at ss and 125 C, against 120 MHz,
 because the pair runs near weak inversion, where gm falls much less than the width. The fault stays
 in the configuration, and its miss is listed in signoff/pending. The design is not made slower to
 catch it.
