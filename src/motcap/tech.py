@@ -82,8 +82,10 @@ DEVICES = {
 MIN_WIDTH = {"nfet_01v8": 0.42, "pfet_01v8": 0.42, "nfet_01v8_lvt": 0.42, "pfet_01v8_lvt": 0.42}
 MIN_LENGTH = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}
 
+
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
+
 
 def snap(value):
     return round(value / GRID) * GRID
