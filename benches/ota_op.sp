@@ -60,6 +60,14 @@ let margin = (abs(@m.xdut.xmcx_0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdu
 echo "mcx_id_ua = $&id"
 echo "mcx_margin_mv = $&margin"
 
+* INPUT CAPACITANCE
+* Gate capacitance of the four inp fingers with both overlaps, which the model reports apart from cgg.
+let input_cap_ff = 0
+foreach finger 0 1 2 3
+  let input_cap_ff = input_cap_ff + 1e15*(@m.xdut.xmin1_{$finger}.msky130_fd_pr__nfet_01v8[cgg] + @m.xdut.xmin1_{$finger}.msky130_fd_pr__nfet_01v8[cgso] + @m.xdut.xmin1_{$finger}.msky130_fd_pr__nfet_01v8[cgdo])
+end
+echo "input_cap_ff = $&input_cap_ff"
+
 * OUTPUT STACKS WITH THE OUTPUTS APART
 * The names ending in 1 are on outp (1.35 V), those ending in 2 on outn (0.85 V).
 print v(apartp) v(apartn) v(xapart.xota.fp) v(xapart.xota.fn) v(xapart.xota.np) v(xapart.xota.nn)

@@ -52,9 +52,11 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - A least-area design settles without the assist paths, and a halved input pair keeps its
        unity-gain frequency, so neither planted fault is caught.
      - high
-     - assist_ratio row for the first. The second is caught since the loop figures come from the
+     - assist_ratio row for the first. The conductance study puts the unassisted need at 0.73 mS
+       for 1 % in 10 ns, and in its model the assist ratio is the inverse of the error that the SCA
+       path leaves. The second is caught since the loop figures come from the
        closed loop (case 17): the halved pair gives 112.7 MHz at ss and 125 C against 120 MHz.
-     - faults check of signoff run; no_assist_path not built yet
+     - faults check of signoff run; no_assist_path not built yet; motcap study conductance
      - open
    * - 6
      - A fault patch written against a design file stops applying after a re-size.

@@ -12,6 +12,7 @@ from motcap.blocks import fc_ota
 from motcap.design import Design, DesignError
 from motcap.primitives.mosfet import SizeError
 from motcap.route import RouteError
+from motcap.study import conductance
 
 CELLS = {"fc_ota": fc_ota}
 
@@ -51,6 +52,39 @@ def build(arguments):
     print(f"built {len(made)} cells in {time.monotonic() - started:.2f} s")
 
 
+def study_conductance(arguments):
+    assumptions = conductance.Assumptions(arguments.window_share, arguments.ratio, arguments.target,
+                                          arguments.residual, arguments.aux_share)
+    for name, source in conductance.SOURCES.items():
+        value = getattr(assumptions, name, None)
+        print(f"{name} = {value:g}    # {source}" if value is not None else f"# {source}")
+
+    figures = conductance.paper_figures(assumptions)
+    for name, value in figures.items():
+        unit = "" if name == "improvement" else " Cs/t_clk"
+        print(f"{name} = {value:.2f}{unit}    # paper {conductance.PAPER[name]:.2f}")
+
+    if arguments.cs_ff is not None:
+        if arguments.cint_ff is None or arguments.window_ns is None:
+            raise conductance.StudyError("--cs-ff needs --cint-ff and --window-ns")
+        cell = conductance.Integrator(arguments.cs_ff * 1e-15, arguments.cint_ff * 1e-15,
+                                      arguments.load_ff * 1e-15, arguments.input_ff * 1e-15)
+        window = arguments.window_ns * 1e-9
+        print(f"# integrator: Cs {arguments.cs_ff:g} fF, Cint {arguments.cint_ff:g} fF, load {arguments.load_ff:g} fF, "
+              f"input {arguments.input_ff:g} fF, window {arguments.window_ns:g} ns")
+        print(f"feedback_factor = {cell.feedback:.4f}")
+        print(f"driven_ff = {cell.loaded * 1e15:.1f}")
+        print(f"kick = {cell.kick:.4f}")
+        for name, value in conductance.design_figures(cell, window, assumptions).items():
+            print(f"{name}_us = {value * 1e6:.1f}")
+
+    missed = conductance.misses(figures)
+    for name in missed:
+        print(f"motcap study conductance: {name} is {figures[name]:.4f}, the paper's is {conductance.PAPER[name]:.2f} "
+              f"(tolerance {conductance.TOLERANCE})", file=sys.stderr)
+    return 1 if missed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="motcap")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -59,13 +93,27 @@ def main(argv=None):
     making.add_argument("--designs", default="designs")
     making.add_argument("--out", default="build")
     making.set_defaults(run=build)
+
+    studies = commands.add_parser("study", help="design studies").add_subparsers(dest="study", required=True)
+    study = studies.add_parser("conductance", help="OTA conductance for settling, from the reference paper's Section III")
+    defaults = conductance.Assumptions()
+    study.add_argument("--window-share", type=float, default=defaults.window_share)
+    study.add_argument("--ratio", type=float, default=defaults.ratio, help="Cs/Cint")
+    study.add_argument("--target", type=float, default=defaults.target)
+    study.add_argument("--residual", type=float, default=defaults.residual)
+    study.add_argument("--aux-share", type=float, default=defaults.aux_share)
+    study.add_argument("--cs-ff", type=float)
+    study.add_argument("--cint-ff", type=float)
+    study.add_argument("--load-ff", type=float, default=0.0)
+    study.add_argument("--input-ff", type=float, default=0.0)
+    study.add_argument("--window-ns", type=float)
+    study.set_defaults(run=study_conductance)
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
-    except (DesignError, SizeError, RouteError) as error:
+        return arguments.run(arguments) or 0
+    except (DesignError, SizeError, RouteError, conductance.StudyError) as error:
         print(f"motcap {arguments.command}: {error}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

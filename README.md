@@ -9,6 +9,10 @@ every finger, is written from the same file.
 The first block is the main OTA (fc_ota) of a fully differential switched-capacitor integrator. Its
 design note is doc/fc_ota.md.
 
+`motcap study conductance` recomputes the reference paper's conductance figures for 1 % settling
+(14.26 and 8.12 Cs/t_clk) and, given our capacitors and window, the conductance the main OTA needs
+(doc/conductance.md).
+
 ## Use
 
     make signoff    # install the package, build every layout and netlist, run signoff on the integrator
@@ -32,7 +36,7 @@ studies that are not built or not met yet, each with its reason.
 
 | Path | Contents |
 |---|---|
-| src/motcap | tech, draw, primitives, route, netlist, design, blocks, cli |
+| src/motcap | tech, draw, primitives, route, netlist, design, blocks, study, cli |
 | designs | design files |
 | benches | ngspice testbenches |
 | signoff | sign-off configuration, locked limits, pending list |
