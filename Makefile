@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=src $(PYTHON)
 
-.PHONY: build signoff test
+.PHONY: build rings signoff test
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -13,7 +13,10 @@ $(VENV)/installed: pyproject.toml
 build: $(VENV)/installed
 	$(RUN) -m motcap build
 
-signoff: build
+rings: build
+	$(RUN) -m motcap check rings build/gds/*.gds
+
+signoff: build rings
 	signoff run signoff/sc_integrator.toml
 
 test: $(VENV)/installed

@@ -9,6 +9,7 @@ import klayout.db as db
 
 from motcap import tech
 from motcap.blocks import fc_ota
+from motcap.checks import rings
 from motcap.design import Design, DesignError
 from motcap.primitives.mosfet import SizeError
 from motcap.route import RouteError
@@ -85,6 +86,10 @@ def study_conductance(arguments):
     return 1 if missed else 0
 
 
+def check_rings(arguments):
+    return rings.run(arguments.files)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="motcap")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -108,6 +113,11 @@ def main(argv=None):
     study.add_argument("--input-ff", type=float, default=0.0)
     study.add_argument("--window-ns", type=float)
     study.set_defaults(run=study_conductance)
+
+    checks = commands.add_parser("check", help="the project's own layout checks").add_subparsers(dest="check", required=True)
+    ring_check = checks.add_parser("rings", help="every transistor group inside a closed, contacted tap ring of its type")
+    ring_check.add_argument("files", nargs="+", metavar="FILE.gds")
+    ring_check.set_defaults(run=check_rings)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0

@@ -16,6 +16,7 @@ design note is doc/fc_ota.md.
 ## Use
 
     make signoff    # install the package, build every layout and netlist, run signoff on the integrator
+    make rings      # build every layout and run the guard-ring check on it
     make test       # install the package and run the unit tests
 
 `make build` alone writes build/gds/CELL.gds and build/spice/CELL.spice for every cell. A bad design
@@ -32,11 +33,48 @@ The last line of a signoff run is its verdict. Only `SIGNOFF PASS` is signed off
 means that everything that failed is listed in signoff/pending, the list of rows, cells, faults and
 studies that are not built or not met yet, each with its reason.
 
+## Guard-ring check
+
+Every transistor must sit inside a closed, contacted tap ring of its own type, because the ring is
+its only body connection. `motcap check rings FILE.gds ...` judges this on any GDS, and `make rings`
+runs it on every file in build/gds. `make signoff` runs it before the sign-off.
+
+The check flattens each top cell and finds the transistors from the geometry alone. A gate is poly
+over diff. It is PMOS when it lies inside nwell and psdm, and NMOS when it lies in nsdm clear of
+nwell. Gates of one type that share their innermost ring hole form one group. Gates in no ring are
+grouped by the n-well (PMOS) or nsdm region (NMOS) that holds them.
+
+A group passes when a ring of its own type holds it. NMOS needs a p-tap ring (tap with psdm, outside
+nwell) and PMOS an n-tap ring (tap with nsdm, inside nwell). The ring must be one merged tap polygon
+with a hole around the group, so a gap of one grid step opens it. Each of its four sides must carry
+at least one licon that lies on the tap and under li1. A failing group is reported with the first
+reason that applies:
+
+| Reason | Meaning |
+|---|---|
+| not contacted | a ring of the right type holds the group, but the named sides have no licon under li1 |
+| ring open | a tap polygon surrounds the group but has no hole around it |
+| wrong type | only rings of another type hold the group |
+| no ring | no tap ring holds or surrounds the group |
+| neither NMOS nor PMOS | a gate whose implant and well fit neither type; it always fails |
+
+Each failing group gets one line with its file, cell, type, reason and place, and each cell a
+summary line. The command exits with 1 on any failing group, and on a file that is missing,
+cannot be read or holds no transistor. With tests/faults/no_guard_ring.patch applied, which leaves
+out the n-tap ring of the main OTA's PMOS bias row, `make rings` printed:
+
+    build/gds/fc_ota.gds: fc_ota: PMOS group: no ring, 23 gates at x -10.12 to 10.91, y 87.86 to 103.83 um
+    build/gds/fc_ota.gds: fc_ota: FAIL, 126 gates in 6 groups, 1 failing
+
+LVS does not see this fault. The row's n-well still joins the well of the row below, whose ring ties
+it to vdda, and `signoff run signoff/sc_integrator.toml --only lvs` on the patched build reported
+126 devices and 12 ports matching.
+
 ## Layout
 
 | Path | Contents |
 |---|---|
-| src/motcap | tech, draw, primitives, route, netlist, design, blocks, study, cli |
+| src/motcap | tech, draw, primitives, route, netlist, design, blocks, checks, study, cli |
 | designs | design files |
 | benches | ngspice testbenches |
 | signoff | sign-off configuration, locked limits, pending list |
