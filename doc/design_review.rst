@@ -33,9 +33,11 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
    * - 2
      - A buffer with a standard PMOS mirror works only from about 0.95 to 1.10 V at ss and -40 C.
      - high
-     - pfet_01v8_lvt mirror in the auxiliary OTA, vcmo at 1.1 V.
-     - aux_dc, not built yet
-     - open
+     - pfet_01v8_lvt mirror and an nfet_01v8_lvt pair in the auxiliary OTA, vcmo at 1.1 V. Over 0.85 to
+       1.35 V the least loop gain is 24.94 (ff, 125 C, at 1.35 V) and the least current 64.90 uA (ss,
+       -40 C, at 0.85 V), on the extracted netlist.
+     - aux_dc at nine points, rows aux_loop_gain and aux_current; doc/aux_ota.md
+     - closed
    * - 3
      - The virtual grounds have no DC path, so a static supply figure reads a tail current low.
      - high
@@ -100,7 +102,8 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - Netlists without AD, AS, PD and PS leave junction capacitance out of sizing.
      - medium
      - The netlist writer gives every finger its drawn junctions.
-     - tests/test_netlist.py, against a drawn three-finger device and the drawn diffusion area
+     - tests/test_netlist.py, against a drawn three-finger device and the drawn diffusion area, and
+       that every transistor of every built cell (fc_ota, aux_ota) has all four
      - closed
    * - 13
      - The auxiliary OTA is checked from 0.975 to 1.225 V, but two equal steps from reset take the
@@ -108,7 +111,7 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - high
      - The auxiliary OTA must hold its rows over 0.85 to 1.35 V, and the step bench must report steps
        of both signs after the first. Carried in the aux_ota and settling_error rows of signoff/pending.
-     - aux_dc and integrator_step, not built yet
+     - aux_dc over 0.85 to 1.35 V at nine points (row 2); integrator_step not built yet
      - open
    * - 14
      - The common-mode loop is checked only with 600 fF, but during the sampling phase each output

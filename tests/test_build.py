@@ -94,4 +94,5 @@ def test_failed_build_leaves_earlier_output_alone(designs, tmp_path, capsys):
     spoil(designs, "input_pair", "w", "0")
     assert build(designs, out, capsys)[0] != 0
     assert (out / "spice/fc_ota.spice").read_text() == before
-    assert sorted(path.name for path in out.rglob("*")) == ["fc_ota.gds", "fc_ota.spice", "gds", "spice"]
+    assert sorted(path.name for path in out.rglob("*")) == sorted(
+        ["gds", "spice"] + [f"{name}.{kind}" for name in cli.CELLS for kind in ("gds", "spice")])

@@ -1,10 +1,13 @@
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from motcap import netlist, tech
+from motcap import cli, netlist, tech
 from motcap.primitives.mosfet import mosfet
+
+DESIGNS = Path(__file__).resolve().parents[1] / "designs"
 
 
 def test_junctions_of_a_three_finger_device_by_hand(layout):
@@ -39,3 +42,14 @@ def test_netlist_lines_carry_every_junction_and_no_multiplier(layout):
         assert all(re.search(rf"\b{key}=[0-9.]+", line) for key in ("w", "l", "ad", "as", "pd", "ps"))
         assert not re.search(r"\bm\s*=", line, re.I)
     assert text.startswith(".subckt cell d g s vssa\n") and text.rstrip().endswith(".ends cell")
+
+
+@pytest.mark.parametrize("name", sorted(cli.CELLS))
+def test_every_transistor_of_every_cell_has_its_junctions(name):
+    _, _, text = cli.build_cell(name, DESIGNS)
+    fets = [line for line in text.splitlines() if re.search(r"sky130_fd_pr__[np]fet", line)]
+    assert fets
+    for line in fets:
+        values = dict(re.findall(r"\b(ad|as|pd|ps)=(\S+)", line))
+        assert set(values) == {"ad", "as", "pd", "ps"}, line
+        assert all(float(value) > 0 for value in values.values()), line

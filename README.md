@@ -7,7 +7,8 @@ is drawn from a design file in designs/, and its schematic netlist, with the dra
 every finger, is written from the same file.
 
 The first block is the main OTA (fc_ota) of a fully differential switched-capacitor integrator. Its
-design note is doc/fc_ota.md.
+design note is doc/fc_ota.md. The auxiliary OTA (aux_ota), a buffer that drives the integrator's assist
+paths, is described in doc/aux_ota.md.
 
 `motcap study conductance` recomputes the reference paper's conductance figures for 1 % settling
 (14.26 and 8.12 Cs/t_clk) and, given our capacitors and window, the conductance the main OTA needs
