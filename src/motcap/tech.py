@@ -20,9 +20,12 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 
-LABEL = {LI1: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-PIN = {LI1: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+LABEL = {LI1: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN = {LI1: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 # DIFFUSION AND TAP
 DIFFTAP_SPACE = 0.27          # difftap.3
@@ -56,8 +59,29 @@ MET1_VIA1_END = 0.085         # via.5a
 MET2_VIA1_END = 0.085         # m2.5
 VIA2_SIZE = 0.2               # via2.1a
 MET2_VIA2_END = 0.085         # via2.4a
+MET2_VIA2_ENCLOSURE = 0.04    # via2.4
+MET3_WIDTH = 0.3              # m3.1
 MET3_SPACE = 0.3              # m3.2
 MET3_VIA2_ENCLOSURE = 0.065   # m3.4
+VIA3_SIZE = 0.2               # via3.1
+VIA3_SPACE = 0.2              # via3.2
+MET3_VIA3_ENCLOSURE = 0.06    # via3.4
+MET3_VIA3_END = 0.09          # via3.5
+MET4_WIDTH = 0.3              # m4.1
+MET4_SPACE = 0.3              # m4.2
+MET4_VIA3_ENCLOSURE = 0.065   # m4.3
+
+# MIM CAPACITOR
+CAPM_WIDTH = 1.0              # capm.1
+CAPM_SPACE = 0.84             # capm.2a
+CAPM_PLATE_SPACE = 1.2        # capm.2b, capm.2b_a: a bottom plate to other plates and to other met3
+MET3_CAPM_ENCLOSURE = 0.14    # capm.3
+CAPM_VIA3_ENCLOSURE = 0.14    # capm.4
+VIA2_CAPM_SPACE = 0.14        # capm.8, Magic's 0.1 from its via2 contact
+# Magic's capm.11 keeps other met3 1.34 um from the capm itself, the same edge as capm.2b_a.
+CAPM_MET3_SPACE = round(CAPM_PLATE_SPACE + MET3_CAPM_ENCLOSURE, 3)
+MIM_VIA3_PITCH = 0.56         # the top-plate contact pitch that the kit's cap_mim_m3_1 model assumes
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 # DRAWING PITCHES
 # Every stub and column sits on one of the vertical slots; tracks and buses are the horizontal grid.

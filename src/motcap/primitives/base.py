@@ -2,6 +2,8 @@ from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
+from motcap import tech
+
 MODELS = {
     "nfet_01v8": "sky130_fd_pr__nfet_01v8",
     "pfet_01v8": "sky130_fd_pr__pfet_01v8",
@@ -38,6 +40,29 @@ class Device:
     def line(self):
         return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.body} {MODELS[self.model]} "
                 f"w={self.w:g} l={self.l:g} ad={self.ad:.6g} as={self.as_:.6g} pd={self.pd:.6g} ps={self.ps:.6g}")
+
+
+@dataclass
+class Capacitor:
+    """One drawn cap_mim_m3_1 unit; w is the capm's size along x and l along y."""
+
+    name: str
+    top: str
+    bottom: str
+    w: float
+    l: float
+    x: float = 0.0  # capm centre, um
+    y: float = 0.0
+    dummy: bool = False
+
+    def moved(self, dx, dy):
+        return replace(self, x=self.x + dx, y=self.y + dy)
+
+    def mirrored(self):
+        return replace(self, x=-self.x)
+
+    def line(self):
+        return f"XC{self.name} {self.top} {self.bottom} {tech.MIM_MODEL} W={self.w:g} L={self.l:g}"
 
 
 @dataclass

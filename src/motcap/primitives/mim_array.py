@@ -1,0 +1,272 @@
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from motcap import draw, tech
+from motcap.primitives.base import Capacitor, Drawn, Terminal
+from motcap.primitives.mosfet import SizeError
+
+ENCLOSURE = tech.MET3_CAPM_ENCLOSURE
+KEEP = tech.CAPM_MET3_SPACE            # capm to any met3 that is not its own plate
+TRACK = round(max(tech.VIA3_SIZE + 2 * tech.MET4_VIA3_ENCLOSURE, tech.VIA2_SIZE + 2 * tech.MET3_VIA2_ENCLOSURE,
+                  tech.MET3_WIDTH, tech.MET4_WIDTH), 3)
+SPACE = max(tech.MET3_SPACE, tech.MET4_SPACE)
+JUMPER3 = round(tech.VIA3_SIZE + 2 * tech.MET3_VIA3_ENCLOSURE, 3)
+JUMPER3_END = round(tech.VIA3_SIZE / 2 + tech.MET3_VIA3_END, 3)
+JUMPER2 = round(tech.VIA2_SIZE + 2 * tech.MET2_VIA2_ENCLOSURE, 3)
+JUMPER2_END = round(tech.VIA2_SIZE / 2 + tech.MET2_VIA2_END, 3)
+PAD4 = round(tech.VIA3_SIZE / 2 + tech.MET4_VIA3_ENCLOSURE, 3)
+LAND = round(TRACK / 2 + SPACE + PAD4, 3)   # first bus to the via that ends a track
+COVER_INSET = round(tech.CAPM_VIA3_ENCLOSURE - tech.MET4_VIA3_ENCLOSURE, 3)
+
+
+@dataclass(frozen=True)
+class CapacitorGroup:
+    name: str
+    top: str
+    bottom: str
+    count: int
+
+
+def _ceil(value, step=2 * tech.GRID):
+    return round(math.ceil(value / step - 1e-6) * step, 6)
+
+
+def _row_pitch(l):
+    return _ceil(l + max(tech.CAPM_SPACE, 2 * ENCLOSURE + tech.CAPM_PLATE_SPACE))
+
+
+class Channel:
+    """x offsets, from the right edge of a column's capm, of what the channel to its right holds.
+
+    The top-plate zone comes first: a met4 stub from the unit lands on a met3 jumper that runs under
+    the met4 top tracks. The bottom-plate zone follows: a met2 riser from the plate's tab runs under
+    the met3 bottom tracks. Jumpers and risers cross their whole zone, whichever track they end on.
+    """
+
+    def __init__(self, tracks, pitch):
+        self.land = round(KEEP + JUMPER3_END, 3)
+        self.stub_end = round(self.land + PAD4, 3)
+        first = self.stub_end + tech.MET4_SPACE + TRACK / 2
+        self.top = [round(first + index * pitch, 3) for index in range(tracks)]
+        self.jumper = (round(self.land - JUMPER3_END, 3), round(self.top[-1] + JUMPER3_END, 3))
+        first = self.jumper[1] + tech.MET3_SPACE + TRACK / 2
+        self.bottom = [round(first + index * pitch, 3) for index in range(tracks)]
+        self.tab_via = round(tech.VIA2_CAPM_SPACE + tech.VIA2_SIZE / 2, 3)
+        self.tab_end = round(self.tab_via + tech.VIA2_SIZE / 2 + tech.MET3_VIA2_ENCLOSURE, 3)
+        self.riser = (round(self.tab_via - JUMPER2_END, 3), round(self.bottom[-1] + JUMPER2_END, 3))
+        self.end = round(self.bottom[-1] + TRACK / 2, 3)
+        self.width = _ceil(self.end + KEEP)
+
+
+def check_inputs(name, w, l, groups, dummy):
+    """The groups as CapacitorGroup, or a SizeError that names the bad value."""
+    for key, value in (("w", w), ("l", l)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+            raise SizeError(f"{name}: {key} = {value!r} is not a positive size")
+        if not tech.on_grid(value):
+            raise SizeError(f"{name}: {key} = {value!r} is off the {tech.GRID} um grid")
+        if value < tech.CAPM_WIDTH - 1e-9:
+            raise SizeError(f"{name}: {key} = {value!r} is under the {tech.CAPM_WIDTH} um that capm.1 allows")
+    if not isinstance(groups, (list, tuple)) or not groups:
+        raise SizeError(f"{name}: no capacitor groups")
+
+    checked = []
+    for index, group in enumerate(groups):
+        if not isinstance(group, CapacitorGroup):
+            if not isinstance(group, (list, tuple)) or len(group) != 4:
+                raise SizeError(f"{name}: group {index} = {group!r} is not (name, top, bottom, count)")
+            group = CapacitorGroup(*group)
+        for key in ("name", "top", "bottom"):
+            value = getattr(group, key)
+            if not isinstance(value, str) or not value.strip() or value != value.strip():
+                raise SizeError(f"{name}: group {index} {key} = {value!r} is not a name")
+        count = group.count
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise SizeError(f"{name}: group {group.name!r} count = {count!r} is not a positive whole number")
+        if group.top == group.bottom:
+            raise SizeError(f"{name}: group {group.name!r} has both plates on {group.top!r}")
+        if any(other.name == group.name for other in checked):
+            raise SizeError(f"{name}: group name {group.name!r} appears twice")
+        checked.append(group)
+
+    if (not isinstance(dummy, (list, tuple)) or len(dummy) != 2
+            or not all(isinstance(net, str) and net.strip() for net in dummy)):
+        raise SizeError(f"{name}: dummy = {dummy!r} is not a pair of nets (top, bottom)")
+    if dummy[0] == dummy[1]:
+        raise SizeError(f"{name}: dummy plates are both on {dummy[0]!r}; LVS drops shorted dummies, give two nets")
+    plates = {net for group in checked for net in (group.top, group.bottom)}
+    for net in dummy:
+        if net in plates:
+            raise SizeError(f"{name}: dummy net {net!r} is also a plate of a capacitor group")
+    tops = {group.top for group in checked}
+    for group in checked:
+        if group.bottom in tops:
+            raise SizeError(f"{name}: net {group.bottom!r} is a top plate and a bottom plate; join them outside the array")
+    return checked
+
+
+def _fits(counts, rows, cols):
+    cells = rows * cols
+    odd = sum(count % 2 for count in counts)
+    extras = max(odd - cells % 2, 0)
+    return sum(count // 2 for count in counts) + (extras + 1) // 2 <= cells // 2
+
+
+def place(counts, rows, cols, column_pitch, row_pitch):
+    """Group index (or None) of each core cell (row, column), point-symmetric about the core's centre.
+
+    Even counts take pairs of cells mirrored through the centre, so their centroid is the centre.
+    An odd count leaves one unit over: the first such group takes the centre cell when there is one,
+    and the others share mirrored pairs two by two, nearest the centre first.
+    """
+    mirror = lambda cell: (rows - 1 - cell[0], cols - 1 - cell[1])
+    distance = lambda cell: math.hypot((cell[1] - (cols - 1) / 2) * column_pitch, (cell[0] - (rows - 1) / 2) * row_pitch)
+    cells = [(row, column) for row in range(rows) for column in range(cols)]
+    pairs = sorted((cell for cell in cells if cell < mirror(cell)), key=lambda cell: (distance(cell), cell))
+    pairs = [(cell, mirror(cell)) for cell in pairs]
+    centre = [cell for cell in cells if cell == mirror(cell)]
+    assigned = {cell: None for cell in cells}
+
+    odd = [index for index, count in enumerate(counts) if count % 2]
+    if centre and odd:
+        assigned[centre[0]] = odd.pop(0)
+    for first in range(0, len(odd), 2):
+        cell_a, cell_b = pairs.pop(0)
+        assigned[cell_a] = odd[first]
+        if first + 1 < len(odd):
+            assigned[cell_b] = odd[first + 1]
+
+    left = [count // 2 for count in counts]
+    while any(left):
+        for index in range(len(counts)):
+            if left[index]:
+                cell_a, cell_b = pairs.pop(0)
+                assigned[cell_a] = assigned[cell_b] = index
+                left[index] -= 1
+    return assigned
+
+
+def _shape(w, l, counts, buses, pitch, rows=None):
+    """(rows, columns) of the core that gives the least bounding box."""
+    total = sum(counts)
+    row_pitch = _row_pitch(l)
+    zones = 2 * (KEEP + buses * pitch)
+    best = None
+    for count in ([rows] if rows else range(1, total + 1)):
+        cols = max(1, -(-total // count))
+        while not _fits(counts, count, cols):
+            cols += 1
+        column_pitch = _ceil(w + Channel(count + 1, pitch).width)
+        width, height = (cols + 2) * column_pitch, (count + 2) * row_pitch + zones
+        score = (round(width * height, 3), abs(width - height), count)
+        if best is None or score < best[0]:
+            best = (score, count, cols)
+    return best[1], best[2]
+
+
+def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE):
+    """Common-centroid cap_mim_m3_1 units of equal size in a full ring of dummy units.
+
+    groups: (name, top, bottom, count) or CapacitorGroup. dummy: (top net, bottom net) of every
+    dummy. Each unit has a track of its own in the channel to its right, met4 for the top plate and
+    met3 for the bottom plate, running the whole height of the array to a bus of its net: met4
+    above the array for top plates, met3 below it for bottom plates. rows fixes the core's row count,
+    and space sets the gap between neighbouring tracks and buses, which couple groups to each other.
+    """
+    groups = check_inputs(name, w, l, groups, dummy)
+    if rows is not None and (not isinstance(rows, int) or isinstance(rows, bool) or rows < 1):
+        raise SizeError(f"{name}: rows = {rows!r} is not a positive whole number")
+    if (not isinstance(space, (int, float)) or isinstance(space, bool) or not tech.on_grid(space)
+            or space < SPACE - 1e-9):
+        raise SizeError(f"{name}: space = {space!r} is not a size on the {tech.GRID} um grid of at least {SPACE} um")
+    pitch = round(TRACK + space, 3)
+    counts = [group.count for group in groups]
+    top_nets = list(dict.fromkeys([group.top for group in groups] + [dummy[0]]))
+    bottom_nets = list(dict.fromkeys([group.bottom for group in groups] + [dummy[1]]))
+    core_rows, core_cols = _shape(w, l, counts, max(len(top_nets), len(bottom_nets)), pitch, rows)
+
+    channel = Channel(core_rows + 1, pitch)
+    dummy_track = core_rows
+    row_pitch = _row_pitch(l)
+    column_pitch = _ceil(w + channel.width)
+    core = place(counts, core_rows, core_cols, column_pitch, row_pitch)
+    all_rows, all_cols = core_rows + 2, core_cols + 2
+    cell = layout.create_cell(name)
+
+    # UNITS
+    devices, tracks, used = [], {}, [0] * len(groups)
+    for row in range(all_rows):
+        for column in range(all_cols):
+            x0, y0 = column * column_pitch, row * row_pitch
+            x1, y1 = round(x0 + w, 3), round(y0 + l, 3)
+            index = core.get((row - 1, column - 1))
+            if index is None:
+                top, bottom, track = dummy[0], dummy[1], dummy_track
+                unit = f"{name}_dummy_{sum(device.dummy for device in devices)}"
+            else:
+                group = groups[index]
+                top, bottom, track = group.top, group.bottom, row - 1
+                unit = f"{group.name}_{used[index]}"
+                used[index] += 1
+            devices.append(Capacitor(unit, top, bottom, w, l, round(x0 + w / 2, 4), round(y0 + l / 2, 4),
+                                     dummy=index is None))
+            tracks[(column, track)] = (top, bottom)
+
+            draw.box(cell, tech.CAPM, x0, y0, x1, y1)
+            draw.box(cell, tech.MET3, x0 - ENCLOSURE, y0 - ENCLOSURE, x1 + ENCLOSURE, y1 + ENCLOSURE)
+            low, high = tech.CAPM_VIA3_ENCLOSURE + tech.GRID, -tech.CAPM_VIA3_ENCLOSURE - tech.GRID
+            space = max(tech.VIA3_SPACE, tech.MIM_VIA3_PITCH - tech.VIA3_SIZE)
+            for y in draw.cut_centres(y0 + low, y1 + high, tech.VIA3_SIZE, space):
+                draw.cut_row(cell, tech.VIA3, y, x0 + low, x1 + high, tech.VIA3_SIZE, space)
+            draw.box(cell, tech.MET4, x0 + COVER_INSET, y0 + COVER_INSET, x1 - COVER_INSET, y1 - COVER_INSET)
+
+            # Top plate: stub, jumper under the top tracks, up to its own track
+            middle = tech.snap(y0 + l / 2)
+            draw.box(cell, tech.MET4, x1 - COVER_INSET - TRACK, middle - TRACK / 2, x1 + channel.stub_end,
+                     middle + TRACK / 2)
+            draw.box(cell, tech.MET3, x1 + channel.jumper[0], middle - JUMPER3 / 2, x1 + channel.jumper[1],
+                     middle + JUMPER3 / 2)
+            for x in (channel.land, channel.top[track]):
+                draw.centred(cell, tech.VIA3, x1 + x, middle, tech.VIA3_SIZE, tech.VIA3_SIZE)
+
+            # Bottom plate: tab, riser under the bottom tracks, up to its own track
+            draw.box(cell, tech.MET3, x1, middle - TRACK / 2, x1 + channel.tab_end, middle + TRACK / 2)
+            draw.box(cell, tech.MET2, x1 + channel.riser[0], middle - JUMPER2 / 2, x1 + channel.riser[1],
+                     middle + JUMPER2 / 2)
+            for x in (channel.tab_via, channel.bottom[track]):
+                draw.centred(cell, tech.VIA2, x1 + x, middle, tech.VIA2_SIZE, tech.VIA2_SIZE)
+
+    # TRACKS AND BUSES
+    top_edge = (all_rows - 1) * row_pitch + l
+    top_bus = {net: tech.snap(top_edge + KEEP + TRACK / 2 + index * pitch) for index, net in enumerate(top_nets)}
+    bottom_bus = {net: tech.snap(-KEEP - TRACK / 2 - index * pitch) for index, net in enumerate(bottom_nets)}
+    top_land, bottom_land = round(min(top_bus.values()) - LAND, 3), round(max(bottom_bus.values()) + LAND, 3)
+    for (column, track), (top, bottom) in sorted(tracks.items()):
+        x1 = column * column_pitch + w
+        x = round(x1 + channel.top[track], 3)
+        draw.box(cell, tech.MET4, x - TRACK / 2, -ENCLOSURE, x + TRACK / 2, top_land + PAD4)
+        draw.box(cell, tech.MET3, x - JUMPER3 / 2, top_land - JUMPER3_END, x + JUMPER3 / 2,
+                 max(top_bus.values()) + JUMPER3_END)
+        for y in (top_land, top_bus[top]):
+            draw.centred(cell, tech.VIA3, x, y, tech.VIA3_SIZE, tech.VIA3_SIZE)
+
+        x = round(x1 + channel.bottom[track], 3)
+        draw.box(cell, tech.MET3, x - TRACK / 2, bottom_land - TRACK / 2, x + TRACK / 2, top_edge + ENCLOSURE)
+        draw.box(cell, tech.MET2, x - JUMPER2 / 2, min(bottom_bus.values()) - JUMPER2_END, x + JUMPER2 / 2,
+                 bottom_land + JUMPER2_END)
+        for y in (bottom_land, bottom_bus[bottom]):
+            draw.centred(cell, tech.VIA2, x, y, tech.VIA2_SIZE, tech.VIA2_SIZE)
+
+    left, right = -ENCLOSURE, round((all_cols - 1) * column_pitch + w + channel.end, 3)
+    terminals = []
+    for spec, buses in ((tech.MET4, top_bus), (tech.MET3, bottom_bus)):
+        for net, y in buses.items():
+            drawn = draw.box(cell, spec, left, y - TRACK / 2, right, y + TRACK / 2)
+            draw.label(cell, spec, net, tech.snap(left + 0.5), y)
+            terminals.append(Terminal(net, spec, drawn, drawn))
+
+    cell.set_property("rows", all_rows)
+    cell.set_property("columns", all_cols)
+    return Drawn(cell, terminals, devices)

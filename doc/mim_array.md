@@ -1,0 +1,73 @@
+# MIM capacitor array
+
+The integrator's Cs, Cint and CA of both sides share one array of equal sky130_fd_pr__cap_mim_m3_1
+units, drawn by `motcap.primitives.mim_array`. The units of each group are placed point-symmetric
+about the array's centre, and a full ring of dummy units surrounds them.
+
+## Unit
+
+The unit is a square capm of 11.835 um, which the kit's model gives as 288 fF at tt. The model adds
+2.00 fF/um2 of area and 0.19 fF/um of perimeter on a capm that is 0.025 um narrower than drawn.
+
+| Corner (kit r+c files) | Unit capacitance |
+|---|---|
+| res_typical__cap_typical | 287.93 fF |
+| res_high__cap_high | 325.25 fF |
+| res_low__cap_low | 251.33 fF |
+
+The figures are an AC analysis at 1 MHz of one unit (tests/cases/mim_unit.sp), printed by
+
+    mkdir -p build && PYTHONPATH=src:tests .venv/bin/python -c "import pathlib, test_mim_array as t; \
+        [print(rc, t.simulate_unit(pathlib.Path('build'), 11.835, 11.835, rc)) for rc in \
+        ('res_typical__cap_typical', 'res_high__cap_high', 'res_low__cap_low')]"
+
+`make test` holds the tt figure within 1 % of 288 fF and to the model's area and perimeter terms
+within 0.1 %, and non-square units with the high and low files to the same terms. The same unit with the
+kit's whole library (`.lib sky130.lib.spice tt`) gives 287.93 fF too.
+
+## Placement
+
+- Even counts take pairs of cells mirrored through the centre, so their centroids are the centre.
+- The first group with an odd count takes the centre cell when the core has one. Further odd groups
+  share mirrored pairs two by two, nearest the centre first, so their centroids are off the centre.
+  In the integrator's array Cs of each side is one unit, and the two sit half a row pitch either
+  side of the centre.
+- The core shape is the one with the least bounding box, unless `rows` fixes it.
+
+## Wiring
+
+Every unit, dummies included, is wired alike:
+
+- Top plate: a via3 array over the capm at 0.56 um (the pitch that the kit's model assumes), a met4
+  cover, a met4 stub into the channel on the unit's right, a met3 jumper under the met4 top tracks
+  and a via3 up into the unit's own track.
+- Bottom plate: a met3 tab, a via2, a met2 riser under the met3 bottom tracks and a via2 up into the
+  unit's own track.
+- Jumpers and risers cross their whole zone. Every track runs the full height of the array and
+  crosses the bus zone on a jumper of the layer below, so that each unit has four via2 and four
+  via3 outside its capm.
+
+| Terminal | Layer | Place |
+|---|---|---|
+| top plate of each group | met4 bus | above the array |
+| bottom plate of each group | met3 bus | below the array |
+| dummy top and bottom | met4 and met3 bus | with the others |
+
+Dummies sit between two nets of their own, because LVS drops a device whose plates are shorted and
+would then not see the dummies at all. Between two nets the dummies merge into one device that LVS
+compares by area. A dummy net must not be a plate of any group.
+
+## Results
+
+The example array holds 2 x (1 + 2 + 2) units of 11.835 um in a 2 x 5 core, 4 x 7 units with the
+ring, and measures 129.6 x 62.7 um (8130 um2). It passes DRC and LVS of the sign-off command on a
+scratch configuration outside the tree.
+
+Extraction (`signoff extract`, parasitics "c") gives about 12.4 fF a unit between the top and the
+bottom net of its own group. Most of it is the met4 cover over the capm, which Magic counts as
+met4 to met3 overlap although the capm lies between. Neighbouring tracks and buses couple groups,
+for example 28.7 fF between the Cint top plates of the two sides with the default spacing of
+0.3 um, and 18.6 fF with `space = 1.0` at 30 % more area.
+
+LVS merges parallel units and compares their total area, so it does not see W and L exchanged.
+The unit tests check each unit's W and L against its drawn capm.
