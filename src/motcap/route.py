@@ -1,6 +1,7 @@
 """Rows of ringed device groups with routing channels between them."""
 
-from dataclasses import dataclass, field
+import math
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
@@ -35,6 +36,7 @@ class Row:
     ring: str          # ptap or ntap
     body: str
     items: list = field(default_factory=list)   # Placement
+    crossable: bool = True                      # False: no column may pass over the row (met3 inside)
 
 
 @dataclass
@@ -61,8 +63,32 @@ def side_by_side(*drawn, gap=ITEM_GAP, dy=0.0):
     return items
 
 
+def renamed(rows, net, device):
+    """Rows of a block placed inside another: every net through net(name), every device through device(name).
+
+    The cells are shared, because no primitive draws a net name.
+    """
+    result = []
+    for row in rows:
+        items = []
+        for place in row.items:
+            drawn = place.drawn
+            terminals = [replace(terminal, net=net(terminal.net)) for terminal in drawn.terminals]
+            devices = [replace(item, name=device(item.name), drain=net(item.drain), gate=net(item.gate),
+                               source=net(item.source), body=net(item.body)) for item in drawn.devices]
+            items.append(replace(place, drawn=Drawn(drawn.cell, terminals, devices, nwell=drawn.nwell)))
+        result.append(Row(row.name, row.ring, net(row.body), items, row.crossable))
+    return result
+
+
 def slot_x(slot):
     return round(slot * tech.SLOT_PITCH, 6)
+
+
+def slot_range(left, right):
+    """First and last slot whose x lies in left..right, um. Floor division alone put a slot that sits
+    exactly on an end out of range when the end carried a rounding error."""
+    return math.ceil(left / tech.SLOT_PITCH - 1e-6), math.floor(right / tech.SLOT_PITCH + 1e-6)
 
 
 def _build_row(layout, prefix, row):
@@ -131,8 +157,7 @@ def assemble(layout, name, rows, ports):
         levels = {2 * index, 2 * index + 1}
         order = sorted(row.terminals, key=lambda terminal: (terminal.reach.width(), terminal.reach.center().x))
         for terminal in order:
-            low = int(-(-(terminal.reach.left + SLOT_MARGIN) // tech.SLOT_PITCH))
-            high = int((terminal.reach.right - SLOT_MARGIN) // tech.SLOT_PITCH)
+            low, high = slot_range(terminal.reach.left + SLOT_MARGIN, terminal.reach.right - SLOT_MARGIN)
             slot = slots.nearest(terminal.drawn.center().x, low, high, levels)
             if slot is None:
                 raise RouteError(f"{name}: no free slot for {terminal.net} in row {rows[index].name}")
@@ -146,26 +171,35 @@ def assemble(layout, name, rows, ports):
                 continue
             drawn = stub.terminal.drawn
             taken = [stub.slot]
-            low = int(-(-(drawn.left + SLOT_MARGIN) // tech.SLOT_PITCH))
-            high = int((drawn.right - SLOT_MARGIN) // tech.SLOT_PITCH)
+            low, high = slot_range(drawn.left + SLOT_MARGIN, drawn.right - SLOT_MARGIN)
             for slot in range(low, high + 1):
                 if min(abs(slot - other) for other in taken) >= SUPPLY_STUB_PITCH and slots.free(slot, levels):
                     slots.take(slot, levels)
                     taken.append(slot)
                     stubs.append(Stub(stub.net, index, slot, stub.terminal))
 
+    # A capacitor array's plates are met3, so columns keep out of its row's width.
+    for index, row in enumerate(rows):
+        if not row.crossable:
+            box = built[index].bbox()
+            low = int((box.left - tech.MET3_SPACE - tech.STUB_WIDTH) // tech.SLOT_PITCH)
+            high = int(-(-(box.right + tech.MET3_SPACE + tech.STUB_WIDTH) // tech.SLOT_PITCH))
+            for slot in range(low, high + 1):
+                slots.take(slot, {2 * index})
+
     # COLUMNS
     rows_of = {}
     for stub in stubs:
         rows_of.setdefault(stub.net, set()).add(stub.row)
     columns = []   # (net, slot, low row, high row)
+    widest = max(max(abs(row.bbox().left), abs(row.bbox().right)) for row in built)   # dense rows leave room only outside
     for net in sorted(rows_of, key=lambda net: -(max(rows_of[net]) - min(rows_of[net]))):
         low, high = min(rows_of[net]), max(rows_of[net])
         if low == high:
             continue
         levels = set(range(2 * low + 1, 2 * high + 2))
         xs = [slot_x(stub.slot) for stub in stubs if stub.net == net]
-        span = int(max(abs(x) for x in xs) / tech.SLOT_PITCH) + COLUMN_SEARCH
+        span = int(max(max(abs(x) for x in xs), widest) / tech.SLOT_PITCH) + COLUMN_SEARCH
         # Supplies get a column at each end of their stubs as well as in the middle.
         centres = [min(xs), sum(xs) / len(xs), max(xs)] if net in supplies else [sum(xs) / len(xs)]
         for centre in centres:

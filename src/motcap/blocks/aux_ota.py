@@ -24,32 +24,37 @@ def read(design):
     return sizes
 
 
-def build(layout, design):
-    """The aux_ota cell and its schematic netlist from a Design."""
+def rows(layout, design, name=NAME):
+    """Its ringed rows, with cell names under name."""
     size = read(design)
 
     # TAIL MIRROR
     # The reference diode sits in the middle of the tail fingers, so that both see the same gradient.
     model, w, l = size["tail_mirror"]
     tail = size["tail_mirror.tail"]
-    mirror = cascode_mirror(layout, f"{NAME}_tail", model, w, l, "ibias", "vssa", "vssa",
+    mirror = cascode_mirror(layout, f"{name}_tail", model, w, l, "ibias", "vssa", "vssa",
                             [("MT", "tail", tail - tail // 2), ("MD", "ibias", size["tail_mirror.reference"]),
                              ("MT", "tail", tail // 2)])
 
     # INPUT PAIR
     # inp drives the diode side, so the output follows it; the buffer ties inn to out.
     model, w, l = size["input_pair"]
-    pair = diff_pair(layout, f"{NAME}_input_pair", model, w, l, size["input_pair.fingers"], "inp", "inn", "vm", "out",
+    pair = diff_pair(layout, f"{name}_input_pair", model, w, l, size["input_pair.fingers"], "inp", "inn", "vm", "out",
                      "tail", "vssa", style=size["input_pair.style"], devices=("MN1", "MN2"))
 
     # MIRROR LOAD
     model, w, l = size["load"]
-    load = diff_pair(layout, f"{NAME}_load", model, w, l, size["load.fingers"], "vm", "vm", "vm", "out",
+    load = diff_pair(layout, f"{name}_load", model, w, l, size["load.fingers"], "vm", "vm", "vm", "out",
                      "vdda", "vdda", style=size["load.style"], devices=("MP1", "MP2"))
 
-    rows = [
+    placed = [
         route.Row("nmos", "ptap", "vssa", route.side_by_side(mirror, pair)),
         route.Row("pmos", "ntap", "vdda", route.side_by_side(load)),
     ]
-    top = route.assemble(layout, NAME, rows, PORTS)
+    return placed
+
+
+def build(layout, design):
+    """The cell and its schematic netlist from a Design."""
+    top = route.assemble(layout, NAME, rows(layout, design), PORTS)
     return top, netlist.subckt(NAME, PORTS, top.devices)

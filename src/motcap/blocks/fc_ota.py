@@ -39,8 +39,8 @@ def read(design):
     return sizes
 
 
-def build(layout, design):
-    """The fc_ota cell and its schematic netlist from a Design."""
+def rows(layout, design, name=NAME):
+    """Its ringed rows, with cell names under name."""
     size = read(design)
     fingers = lambda key: size[key]
 
@@ -48,14 +48,14 @@ def build(layout, design):
     model, w, l = size["nmos_mirror"]
     cascode_model, cascode_w, cascode_l = size["nmos_cascode"]
     nmos_bias = cascode_mirror(
-        layout, f"{NAME}_nmos_bias", model, w, l, "ibias", "vssa", "vssa",
+        layout, f"{name}_nmos_bias", model, w, l, "ibias", "vssa", "vssa",
         [("MB2", "xb2", fingers("nmos_mirror.pmos_bias")), ("MB1", "xb", fingers("nmos_mirror.reference")),
          ("MB3", "vbpc", fingers("nmos_mirror.cascode_bias"))],
         cascode={"model": cascode_model, "w": cascode_w, "l": cascode_l, "gate": "vbnc",
                  "branches": [("MB2K", "xb2", "vbp", fingers("nmos_cascode.pmos_bias")),
                               ("MB1K", "xb", "ibias", fingers("nmos_cascode.reference"))]})
     model, w, l = size["nmos_cascode_bias"]
-    nmos_diode = mosfet(layout, f"{NAME}_nmos_diode", model, w, l, fingers("nmos_cascode_bias.fingers"),
+    nmos_diode = mosfet(layout, f"{name}_nmos_diode", model, w, l, fingers("nmos_cascode_bias.fingers"),
                         "vbnc", "vbnc", "vssa", "vssa", device="MBD")
 
     # The bias has no other way out of the state with vbnc low and ibias at the supply, where only
@@ -63,12 +63,12 @@ def build(layout, design):
     # reference flows. Once the bias runs, its gate sits 0.3 V or more below vbnc, so it is off.
     # From vbp to vbnc instead, it held both near 0.7 V on the extracted netlist at ss and -40 C.
     model, w, l = size["startup"]
-    startup = mosfet(layout, f"{NAME}_startup", model, w, l, 1, "vdda", "ibias", "vbnc", "vssa", device="MST")
+    startup = mosfet(layout, f"{name}_startup", model, w, l, 1, "vdda", "ibias", "vbnc", "vssa", device="MST")
 
     # NMOS SINKS, TAIL AND CASCODES
     model, w, l = size["nmos_mirror"]
     nmos_main = cascode_mirror(
-        layout, f"{NAME}_nmos_main", model, w, l, "ibias", "vssa", "vssa",
+        layout, f"{name}_nmos_main", model, w, l, "ibias", "vssa", "vssa",
         [("MCT1", "s1", fingers("nmos_mirror.cmfb_tail")), ("MCT2", "s2", fingers("nmos_mirror.cmfb_tail")),
          ("MNS1", "np", fingers("nmos_mirror.sink")), ("MTAIL", "tail", fingers("tail_fingers") // 2)],
         cascode={"model": cascode_model, "w": cascode_w, "l": cascode_l, "gate": "vbnc",
@@ -77,27 +77,27 @@ def build(layout, design):
 
     # INPUT PAIR AND CMFB PAIRS
     model, w, l = size["input_pair"]
-    pair = diff_pair(layout, f"{NAME}_input_pair", model, w, l, size["input_fingers"], "inp", "inn", "fn", "fp",
+    pair = diff_pair(layout, f"{name}_input_pair", model, w, l, size["input_fingers"], "inp", "inn", "fn", "fp",
                      "tail", "vssa", style=size["input_style"], devices=("MIN1", "MIN2"))
     model, w, l = size["cmfb_pair"]
-    sense_p = diff_pair(layout, f"{NAME}_cmfb_p", model, w, l, size["cmfb_pair_fingers"], "cmsp", "vcmo", "cmx",
+    sense_p = diff_pair(layout, f"{name}_cmfb_p", model, w, l, size["cmfb_pair_fingers"], "cmsp", "vcmo", "cmx",
                         "vcmfb", ("s1", "s2"), "vssa", style="interdigitated", devices=("MC1", "MC2"))
-    sense_n = diff_pair(layout, f"{NAME}_cmfb_n", model, w, l, size["cmfb_pair_fingers"], "vcmo", "cmsn", "vcmfb",
+    sense_n = diff_pair(layout, f"{name}_cmfb_n", model, w, l, size["cmfb_pair_fingers"], "vcmo", "cmsn", "vcmfb",
                         "cmx", ("s4", "s3"), "vssa", style="interdigitated", devices=("MC4", "MC3"))
 
     # The vdda-gated resistor loses conductance on the side whose sources sit high, and the one gated
     # by the sensed output makes up part of it. With the outputs 0.5 V apart the pairs keep 69 % of
     # their transconductance at ff and -40 C, and all of it when hot.
     model, w, l = size["cmfb_degeneration"]
-    degeneration_p = chain(layout, f"{NAME}_cmfb_degeneration_p", model, w, l,
+    degeneration_p = chain(layout, f"{name}_cmfb_degeneration_p", model, w, l,
                            [Finger("MCR1_0", "vdda", "s2", "s1"), Finger("MCS1_0", "cmsp", "s1", "s2")], "vssa")
-    degeneration_n = chain(layout, f"{NAME}_cmfb_degeneration_n", model, w, l,
+    degeneration_n = chain(layout, f"{name}_cmfb_degeneration_n", model, w, l,
                            [Finger("MCS2_0", "cmsn", "s4", "s3"), Finger("MCR2_0", "vdda", "s3", "s4")], "vssa")
 
     # PMOS CASCODES
     model, w, l = size["pmos_cascode"]
-    pmos_cascode = chain(layout, f"{NAME}_pmos_cascode", model, w, l,
-                         [Finger(f"{NAME}_pmos_cascode_dummy_0", "vdda", "fp", "fp")]
+    pmos_cascode = chain(layout, f"{name}_pmos_cascode", model, w, l,
+                         [Finger(f"{name}_pmos_cascode_dummy_0", "vdda", "fp", "fp")]
                          + [Finger(f"MPK1_{index}", "vbpc", "fp", "outp") for index in range(fingers("pmos_cascode.output"))]
                          + [Finger(f"MCDK_{index}", "vbpc", "ycd", "vcmfb")
                             for index in range(fingers("cmfb_cascode_fingers") // 2)],
@@ -107,33 +107,33 @@ def build(layout, design):
     model, w, l = size["pmos_source"]
     units = [("MPA1", "vbp", "iaux1", "pmos_source.aux"), ("MP1", "vbp", "fp", "pmos_source.fixed"),
              ("MPC1", "vcmfb", "fp", "pmos_source.controlled")]
-    source_fingers = [Finger(f"{NAME}_pmos_main_dummy_0", "vdda", "vdda", "vdda")]
+    source_fingers = [Finger(f"{name}_pmos_main_dummy_0", "vdda", "vdda", "vdda")]
     for device, gate, drain, key in units:
         source_fingers += [Finger(f"{device}_{index}", gate, "vdda", drain) for index in range(fingers(key))]
-    pmos_main = chain(layout, f"{NAME}_pmos_main", model, w, l, source_fingers, "vdda", mirror=MIRROR)
+    pmos_main = chain(layout, f"{name}_pmos_main", model, w, l, source_fingers, "vdda", mirror=MIRROR)
 
     # PMOS BIAS AND CMFB LOADS
     cascode_model, cascode_w, cascode_l = size["pmos_cascode"]
     pmos_bias = cascode_mirror(
-        layout, f"{NAME}_pmos_bias", model, w, l, "vbp", "vdda", "vdda",
+        layout, f"{name}_pmos_bias", model, w, l, "vbp", "vdda", "vdda",
         [("MPB3", "vbnc", fingers("pmos_source.cascode_bias")), ("MPB1", "yb", fingers("pmos_source.reference"))],
         cascode={"model": cascode_model, "w": cascode_w, "l": cascode_l, "gate": "vbpc",
                  "branches": [("MPB1K", "yb", "vbp", fingers("pmos_cascode.reference"))]})
     model, w, l = size["pmos_cascode_bias"]
-    pmos_diode = mosfet(layout, f"{NAME}_pmos_diode", model, w, l, fingers("pmos_cascode_bias.fingers"),
+    pmos_diode = mosfet(layout, f"{name}_pmos_diode", model, w, l, fingers("pmos_cascode_bias.fingers"),
                         "vbpc", "vbpc", "vdda", "vdda", device="MPBD")
     model, w, l = size["cmfb_load"]
     count = fingers("cmfb_load.fingers")
-    loads = chain(layout, f"{NAME}_cmfb_load", model, w, l,
-                  [Finger(f"{NAME}_cmfb_load_dummy0", "vdda", "vdda", "vdda")]
+    loads = chain(layout, f"{name}_cmfb_load", model, w, l,
+                  [Finger(f"{name}_cmfb_load_dummy0", "vdda", "vdda", "vdda")]
                   + [Finger(f"MCD_{index}", "vcmfb", "vdda", "ycd") for index in range(count)]
-                  + [Finger(f"{NAME}_cmfb_load_dummy1", "vdda", "vdda", "vdda")], "vdda")
-    sense_loads = chain(layout, f"{NAME}_cmfb_sense_load", size["cmfb_sense_load"], w, l,
-                        [Finger(f"{NAME}_cmfb_sense_load_dummy0", "vdda", "vdda", "vdda")]
+                  + [Finger(f"{name}_cmfb_load_dummy1", "vdda", "vdda", "vdda")], "vdda")
+    sense_loads = chain(layout, f"{name}_cmfb_sense_load", size["cmfb_sense_load"], w, l,
+                        [Finger(f"{name}_cmfb_sense_load_dummy0", "vdda", "vdda", "vdda")]
                         + [Finger(f"MCX_{index}", "cmx", "vdda", "cmx") for index in range(count)]
-                        + [Finger(f"{NAME}_cmfb_sense_load_dummy1", "vdda", "vdda", "vdda")], "vdda")
+                        + [Finger(f"{name}_cmfb_sense_load_dummy1", "vdda", "vdda", "vdda")], "vdda")
 
-    rows = [
+    placed = [
         route.Row("nmos_bias", "ptap", "vssa", route.side_by_side(nmos_bias, nmos_diode, startup)),
         route.Row("nmos_main", "ptap", "vssa", route.side_by_side(nmos_main)),
         route.Row("input", "ptap", "vssa", route.side_by_side(degeneration_p, sense_p, pair, sense_n, degeneration_n)),
@@ -141,5 +141,10 @@ def build(layout, design):
         route.Row("pmos_main", "ntap", "vdda", route.side_by_side(pmos_main)),
         route.Row("pmos_bias", "ntap", "vdda", route.side_by_side(pmos_bias, pmos_diode, loads, sense_loads)),
     ]
-    top = route.assemble(layout, NAME, rows, PORTS)
+    return placed
+
+
+def build(layout, design):
+    """The cell and its schematic netlist from a Design."""
+    top = route.assemble(layout, NAME, rows(layout, design), PORTS)
     return top, netlist.subckt(NAME, PORTS, top.devices)

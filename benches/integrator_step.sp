@@ -1,0 +1,109 @@
+integrator step response with and without the assist paths, 0.5 V differential steps after a first step
+.param sign=1 assist=1 step=0.5
+vdd vdda 0 {vdd}
+vss vssa 0 0
+iref vdda ibias {ibias}
+vrefi vcmi 0 {vcmi}
+vrefo vcmo 0 {vcmo}
+xdut inp inn outp outn loadp loadn vcmi vcmo rst rstb ibias p1 p1b p2 p2b p2sca p2scab p2pc p2pcb vdda vssa sc_integrator
+
+* CLOCK, ALL TIMES IN NS
+* Edges take 0.1 ns and every gap between phases is 0.5 ns, counted from the end of one edge to the
+* start of the next.
+*   rst     high through the operating point and the first p1, falls 19.0
+*   p1      high 0 to 19.0, 39.6 to 59.0
+*   p2pc    19.6 to 21.0, then 59.6 to 61.0 (t0 of the measured step)
+*   p2      21.6 to 39.0, then 61.6 to 162.6
+*   p2sca   21.6 to 23.6, then 61.6 to 63.6
+* The measured p2pc and p2sca pulses are scaled by assist, so assist=0 holds both paths low.
+.param hi={vdd}
+.param hm={vdd*assist}
+vrst rst 0 pwl(0 {hi} 19n {hi} 19.1n 0)
+vrstb rstb 0 pwl(0 0 19n 0 19.1n {hi})
+vp1 p1 0 pwl(0 {hi} 19n {hi} 19.1n 0 39.6n 0 39.7n {hi} 59n {hi} 59.1n 0)
+vp1b p1b 0 pwl(0 0 19n 0 19.1n {hi} 39.6n {hi} 39.7n 0 59n 0 59.1n {hi})
+vp2pc p2pc 0 pwl(0 0 19.6n 0 19.7n {hi} 21n {hi} 21.1n 0 59.6n 0 59.7n {hm} 61n {hm} 61.1n 0)
+vp2pcb p2pcb 0 pwl(0 {hi} 19.6n {hi} 19.7n 0 21n 0 21.1n {hi} 59.6n {hi} 59.7n {hi-hm} 61n {hi-hm} 61.1n {hi})
+vp2 p2 0 pwl(0 0 21.6n 0 21.7n {hi} 39n {hi} 39.1n 0 61.6n 0 61.7n {hi} 162.6n {hi} 162.7n 0)
+vp2b p2b 0 pwl(0 {hi} 21.6n {hi} 21.7n 0 39n 0 39.1n {hi} 61.6n {hi} 61.7n 0 162.6n 0 162.7n {hi})
+vp2sca p2sca 0 pwl(0 0 21.6n 0 21.7n {hi} 23.6n {hi} 23.7n 0 61.6n 0 61.7n {hm} 63.6n {hm} 63.7n 0)
+vp2scab p2scab 0 pwl(0 {hi} 21.6n {hi} 21.7n 0 23.6n 0 23.7n {hi} 61.6n {hi} 61.7n {hi-hm} 63.6n {hi-hm} 63.7n {hi})
+vt0 t0 0 59.6
+
+* INPUT
+* The first step (+0.5 V) is sampled under reset and integrated in the first p2. The measured step,
+* of the same sign or the opposite, arrives early in the second p1. Common mode at vcmo, as from a
+* previous stage.
+vinp inp 0 pwl(0 {vcmo+step/2} 40n {vcmo+step/2} 40.1n {vcmo+sign*step/2})
+vinn inn 0 pwl(0 {vcmo-step/2} 40n {vcmo-step/2} 40.1n {vcmo-sign*step/2})
+
+* NEXT STAGE
+* 600 fF on each load, reset to vcmo in p1 as the next stage's sampling capacitor would be.
+cloadp loadp 0 600f
+cloadn loadn 0 600f
+sresetp loadp vcmo p1 0 reset
+sresetn loadn vcmo p1 0 reset
+.model reset sw vt=0.9 vh=0.1 ron=10 roff=1e12
+
+.control
+set errors = ( )
+set currents = ( )
+foreach assisted 1 0
+  foreach polarity 1 -1
+    alterparam assist = $assisted
+    alterparam sign = $polarity
+    reset
+    tran 20p 162.6n
+    let start = v(t0)[0]*1e-9
+    let late = start + 10n
+    let period_start = start - 40n
+    let out_diff = v(outp) - v(outn)
+    let load_diff = v(loadp) - v(loadn)
+    meas tran out_final find out_diff at=162.55n
+    meas tran out_start find out_diff at=$&start
+    meas tran load_final find load_diff at=162.55n
+
+    * The load is reset to vcmo before t0, so after an opposite step its own change can be zero.
+    * Both errors are therefore taken against the output's step.
+    let scale = abs(out_final - out_start)
+    let out_error = abs(out_diff - out_final)/scale
+    let load_error = abs(load_diff - load_final)/scale
+    meas tran out_worst max out_error from=$&late to=162.55n
+    meas tran load_worst max load_error from=$&late to=162.55n
+    meas tran supply avg i(vdd) from=$&period_start to=$&start
+    let worst = 100*out_worst
+    if load_worst gt out_worst
+      let worst = 100*load_worst
+    end
+    let current = -supply*1e6
+    echo "step assist=$assisted sign=$polarity out_pct=$&out_worst load_pct=$&load_worst current_ua=$&current"
+    set errors = ( $errors $&worst )
+    set currents = ( $currents $&current )
+  end
+end
+
+* RESULTS
+* Runs in order: on +, on -, off +, off -. The assist ratio is the lower of the two signs' ratios.
+let on_plus = $errors[1]
+let on_minus = $errors[2]
+let off_plus = $errors[3]
+let off_minus = $errors[4]
+let settling_error_pct = on_plus
+if on_minus gt on_plus
+  let settling_error_pct = on_minus
+end
+let settling_error_off_pct = off_plus
+if off_minus gt off_plus
+  let settling_error_off_pct = off_minus
+end
+let assist_ratio = off_plus/on_plus
+if off_minus/on_minus lt assist_ratio
+  let assist_ratio = off_minus/on_minus
+end
+let current_ua = $currents[1]
+echo "settling_error_pct = $&settling_error_pct"
+echo "settling_error_off_pct = $&settling_error_off_pct"
+echo "assist_ratio = $&assist_ratio"
+echo "current_ua = $&current_ua"
+.endc
+.end
