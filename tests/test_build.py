@@ -91,7 +91,9 @@ def test_failed_build_leaves_earlier_output_alone(designs, tmp_path, capsys):
     out = tmp_path / "build"
     assert build(designs, out, capsys)[0] == 0
     before = (out / "spice/fc_ota.spice").read_text()
+    files = sorted(path.name for path in out.rglob("*"))
     spoil(designs, "input_pair", "w", "0")
     assert build(designs, out, capsys)[0] != 0
     assert (out / "spice/fc_ota.spice").read_text() == before
-    assert sorted(path.name for path in out.rglob("*")) == ["fc_ota.gds", "fc_ota.spice", "gds", "spice"]
+    assert sorted(path.name for path in out.rglob("*")) == files
+    assert {"fc_ota.gds", "fc_ota.spice", "switch_tg.gds", "switch_tg.spice"} <= set(files)

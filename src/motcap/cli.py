@@ -8,13 +8,13 @@ from pathlib import Path
 import klayout.db as db
 
 from motcap import tech
-from motcap.blocks import fc_ota
+from motcap.blocks import fc_ota, switch_tg
 from motcap.design import Design, DesignError
 from motcap.primitives.mosfet import SizeError
 from motcap.route import RouteError
 from motcap.study import conductance
 
-CELLS = {"fc_ota": fc_ota}
+CELLS = {"fc_ota": fc_ota, "switch_tg": switch_tg}
 
 
 def build_cell(name, designs):
@@ -41,10 +41,10 @@ def build(arguments):
             gds, spice = Path(scratch) / f"{name}.gds", Path(scratch) / f"{name}.spice"
             layout.write(str(gds))
             spice.write_text(f"* {name}, written by motcap build from {arguments.designs}/{name}.toml\n{text}")
-            made.append((name, gds, spice, top))
+            made.append((name, gds, spice, layout, top))
         for folder in ("gds", "spice"):
             (out / folder).mkdir(parents=True, exist_ok=True)
-        for name, gds, spice, top in made:
+        for name, gds, spice, _, top in made:
             shutil.move(gds, out / "gds" / gds.name)
             shutil.move(spice, out / "spice" / spice.name)
             box = top.cell.dbbox()
