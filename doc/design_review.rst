@@ -28,7 +28,9 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - high
      - Low-threshold CMOS gates on nodes between 0.6 and 1.3 V, each sized at its node's worst voltage.
        The mosfet primitive draws nfet_01v8_lvt and pfet_01v8_lvt.
-     - switch bench and integrator_step at ss, -40 C, not built yet
+     - switch_ron on the extracted switch_tg cell at ss, -40 C: a 16/32 um low-threshold gate is
+       440 ohm at worst (0.163 ns with 288 fF, 0.30 ns with 600 fF), a 32/64 um gate 236 ohm (0.176 ns
+       with 600 fF); doc/switches.md. integrator_step with the sized switches not signed off yet
      - open
    * - 2
      - A buffer with a standard PMOS mirror works only from about 0.95 to 1.10 V at ss and -40 C.

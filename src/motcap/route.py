@@ -15,6 +15,7 @@ TRACK_END = 0.2
 ITEM_GAP = 1.0
 COLUMN_SEARCH = 40     # slots beyond the outermost stub that a column may move to
 SUPPLY_STUB_PITCH = 4  # slots between the stubs of one supply bus
+LANDING_LENGTH = 0.72  # a lone met3 pad of stub width meets m3.6 (0.24 um2)
 
 
 class RouteError(RuntimeError):
@@ -42,9 +43,10 @@ class Row:
 @dataclass
 class Stub:
     net: str
-    row: int
+    row: int           # the channel whose track it reaches
     slot: int
     terminal: Terminal
+    home: int = None   # the row of its terminal, when that is not row
 
 
 def owned_width(item):
@@ -104,7 +106,8 @@ def _build_row(layout, prefix, row):
         cell.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(db.DVector(dx + shift, dy))))
         for terminal in item.terminals:
             moved = terminal.moved(dx + shift, dy)
-            if terminal.layer != tech.MET1:
+            # A capacitor's bus keeps the reach its primitive gave, beside the units.
+            if terminal.layer not in (tech.MET1, tech.MET3, tech.MET4):
                 moved.reach = db.DBox(place.left + shift, moved.reach.bottom, place.right + shift, moved.reach.top)
             terminals.append(moved)
         devices += [device.moved(dx + shift, dy) for device in item.devices]
@@ -139,6 +142,15 @@ class Slots:
         return None
 
 
+def via3(cell, x, y, pads):
+    """A via3 with pads on the given layers; a pad on met3 alone is long enough for the met3 area rule."""
+    draw.centred(cell, tech.VIA3, x, y, tech.VIA3_SIZE, tech.VIA3_SIZE)
+    if tech.MET3 in pads:
+        draw.centred(cell, tech.MET3, x, y, tech.STUB_WIDTH, LANDING_LENGTH)
+    if tech.MET4 in pads:
+        draw.centred(cell, tech.MET4, x, y, tech.STUB_WIDTH, tech.STUB_WIDTH)
+
+
 def assemble(layout, name, rows, ports):
     """Place rows bottom to top, ring each, and route every net. Returns the top cell's Drawn.
 
@@ -158,15 +170,19 @@ def assemble(layout, name, rows, ports):
         order = sorted(row.terminals, key=lambda terminal: (terminal.reach.width(), terminal.reach.center().x))
         for terminal in order:
             low, high = slot_range(terminal.reach.left + SLOT_MARGIN, terminal.reach.right - SLOT_MARGIN)
-            slot = slots.nearest(terminal.drawn.center().x, low, high, levels)
+            # A stub that drops runs below its row's content, so only the channel below is taken.
+            channel, needs = (index - 1, {2 * index - 1}) if terminal.down else (index, levels)
+            if channel < 0:
+                raise RouteError(f"{name}: {terminal.net} in row {rows[index].name} has no channel below")
+            slot = slots.nearest(terminal.drawn.center().x, low, high, needs)
             if slot is None:
                 raise RouteError(f"{name}: no free slot for {terminal.net} in row {rows[index].name}")
-            slots.take(slot, levels)
-            stubs.append(Stub(terminal.net, index, slot, terminal))
+            slots.take(slot, needs)
+            stubs.append(Stub(terminal.net, channel, slot, terminal, index))
 
         # A supply bus also rises at spaced free slots along its length, because one via stack
         # and track left the sinks 6.5 mV above their reference at 240 uA.
-        for stub in [stub for stub in stubs if stub.row == index and stub.net in supplies]:
+        for stub in [stub for stub in stubs if stub.home == index and stub.net in supplies]:
             if stub.terminal.layer != tech.MET2:
                 continue
             drawn = stub.terminal.drawn
@@ -176,12 +192,15 @@ def assemble(layout, name, rows, ports):
                 if min(abs(slot - other) for other in taken) >= SUPPLY_STUB_PITCH and slots.free(slot, levels):
                     slots.take(slot, levels)
                     taken.append(slot)
-                    stubs.append(Stub(stub.net, index, slot, stub.terminal))
+                    stubs.append(Stub(stub.net, index, slot, stub.terminal, index))
 
     # A capacitor array's plates are met3, so columns keep out of its row's width.
     for index, row in enumerate(rows):
         if not row.crossable:
             box = built[index].bbox()
+            for stub in stubs:
+                if stub.home == index:
+                    box += db.DPoint(slot_x(stub.slot), box.center().y)   # buses run out to their stubs
             low = int((box.left - tech.MET3_SPACE - tech.STUB_WIDTH) // tech.SLOT_PITCH)
             high = int(-(-(box.right + tech.MET3_SPACE + tech.STUB_WIDTH) // tech.SLOT_PITCH))
             for slot in range(low, high + 1):
@@ -258,17 +277,28 @@ def assemble(layout, name, rows, ports):
     # STUBS, EXTENSIONS AND VIAS
     half = tech.STUB_WIDTH / 2
     for stub in stubs:
-        terminal = stub.terminal.moved(0, row_y[stub.row])
+        terminal = stub.terminal.moved(0, row_y[stub.home])
         x = slot_x(stub.slot)
         y0 = terminal.drawn.center().y
         track, _, _ = tracks[stub.row][stub.net]
         y1 = track_y[stub.row][track]
-        reach = {tech.MET2: tech.VIA2_SIZE / 2 + tech.MET2_VIA2_END, tech.LI1: 0.125, tech.MET1: 0}[terminal.layer]
+        reach = {tech.MET2: tech.VIA2_SIZE / 2 + tech.MET2_VIA2_END, tech.LI1: 0.125, tech.MET1: 0,
+                 tech.MET3: tech.VIA3_SIZE / 2 + tech.MET3_VIA3_END, tech.MET4: tech.VIA3_SIZE / 2 + 0.1}[terminal.layer]
         if reach and (x - reach < terminal.drawn.left or x + reach > terminal.drawn.right):
             draw.box(top, terminal.layer, min(terminal.drawn.left, x - reach), terminal.drawn.bottom,
                      max(terminal.drawn.right, x + reach), terminal.drawn.top)
-        draw.via_stack(top, x, y0, terminal.layer, tech.MET3)
-        draw.box(top, tech.MET3, x - half, y0 - half, x + half, y1 + half)
+        # A bus carries its via3 inside its own width, so no pad on the bus's layer crowds the next bus.
+        if terminal.layer == tech.MET4:
+            via3(top, x, y0, [tech.MET3])
+        elif terminal.down:
+            # A met3 stub would cross the other met3 plates' buses below this one, so it drops on met4.
+            via3(top, x, y0, [tech.MET4])
+            draw.box(top, tech.MET4, x - half, y0 - half, x + half, y1 + half)
+            via3(top, x, y1, [tech.MET3, tech.MET4])
+        else:
+            draw.via_stack(top, x, y0, terminal.layer, tech.MET3)
+        if not (terminal.down and terminal.layer == tech.MET3):
+            draw.box(top, tech.MET3, x - half, y0 - half, x + half, y1 + half)
         draw.centred(top, tech.VIA2, x, y1, tech.VIA2_SIZE, tech.VIA2_SIZE)
     for net, slot, low, high in columns:
         x = slot_x(slot)

@@ -73,6 +73,7 @@ class Terminal:
     layer: tuple
     drawn: db.DBox   # the metal that exists
     reach: db.DBox   # how far it may be extended along x
+    down: bool = False   # rises to the channel below its row, not above
 
     def moved(self, dx, dy):
         vector = db.DVector(dx, dy)
