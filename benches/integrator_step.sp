@@ -12,9 +12,9 @@ xdut inp inn outp outn loadp loadn vcmi vcmo rst rstb ibias p1 p1b p2 p2b p2sca 
 * start of the next.
 *   rst     high through the operating point and the first p1, falls 19.0
 *   p1      high 0 to 19.0, 39.6 to 59.0
-*   p2pc    19.6 to 21.0, then 59.6 to 61.0 (t0 of the measured step)
-*   p2      21.6 to 39.0, then 61.6 to 162.6
-*   p2sca   21.6 to 23.6, then 61.6 to 63.6
+*   p2pc    19.6 to 21.5, then 59.6 to 61.5 (t0 of the measured step)
+*   p2      22.1 to 39.0, then 62.1 to 163.1
+*   p2sca   22.1 to 23.2, then 62.1 to 63.2
 * The measured p2pc and p2sca pulses are scaled by assist, so assist=0 holds both paths low.
 .param hi={vdd}
 .param hm={vdd*assist}
@@ -22,12 +22,12 @@ vrst rst 0 pwl(0 {hi} 19n {hi} 19.1n 0)
 vrstb rstb 0 pwl(0 0 19n 0 19.1n {hi})
 vp1 p1 0 pwl(0 {hi} 19n {hi} 19.1n 0 39.6n 0 39.7n {hi} 59n {hi} 59.1n 0)
 vp1b p1b 0 pwl(0 0 19n 0 19.1n {hi} 39.6n {hi} 39.7n 0 59n 0 59.1n {hi})
-vp2pc p2pc 0 pwl(0 0 19.6n 0 19.7n {hi} 21n {hi} 21.1n 0 59.6n 0 59.7n {hm} 61n {hm} 61.1n 0)
-vp2pcb p2pcb 0 pwl(0 {hi} 19.6n {hi} 19.7n 0 21n 0 21.1n {hi} 59.6n {hi} 59.7n {hi-hm} 61n {hi-hm} 61.1n {hi})
-vp2 p2 0 pwl(0 0 21.6n 0 21.7n {hi} 39n {hi} 39.1n 0 61.6n 0 61.7n {hi} 162.6n {hi} 162.7n 0)
-vp2b p2b 0 pwl(0 {hi} 21.6n {hi} 21.7n 0 39n 0 39.1n {hi} 61.6n {hi} 61.7n 0 162.6n 0 162.7n {hi})
-vp2sca p2sca 0 pwl(0 0 21.6n 0 21.7n {hi} 23.6n {hi} 23.7n 0 61.6n 0 61.7n {hm} 63.6n {hm} 63.7n 0)
-vp2scab p2scab 0 pwl(0 {hi} 21.6n {hi} 21.7n 0 23.6n 0 23.7n {hi} 61.6n {hi} 61.7n {hi-hm} 63.6n {hi-hm} 63.7n {hi})
+vp2pc p2pc 0 pwl(0 0 19.6n 0 19.7n {hi} 21.5n {hi} 21.6n 0 59.6n 0 59.7n {hm} 61.5n {hm} 61.6n 0)
+vp2pcb p2pcb 0 pwl(0 {hi} 19.6n {hi} 19.7n 0 21.5n 0 21.6n {hi} 59.6n {hi} 59.7n {hi-hm} 61.5n {hi-hm} 61.6n {hi})
+vp2 p2 0 pwl(0 0 22.1n 0 22.2n {hi} 39n {hi} 39.1n 0 62.1n 0 62.2n {hi} 163.1n {hi} 163.2n 0)
+vp2b p2b 0 pwl(0 {hi} 22.1n {hi} 22.2n 0 39n 0 39.1n {hi} 62.1n {hi} 62.2n 0 163.1n 0 163.2n {hi})
+vp2sca p2sca 0 pwl(0 0 22.1n 0 22.2n {hi} 23.2n {hi} 23.3n 0 62.1n 0 62.2n {hm} 63.2n {hm} 63.3n 0)
+vp2scab p2scab 0 pwl(0 {hi} 22.1n {hi} 22.2n 0 23.2n 0 23.3n {hi} 62.1n {hi} 62.2n {hi-hm} 63.2n {hi-hm} 63.3n {hi})
 vt0 t0 0 59.6
 
 * INPUT
@@ -53,23 +53,23 @@ foreach assisted 1 0
     alterparam assist = $assisted
     alterparam sign = $polarity
     reset
-    tran 20p 162.6n
+    tran 20p 163.1n
     let start = v(t0)[0]*1e-9
     let late = start + 10n
     let period_start = start - 40n
     let out_diff = v(outp) - v(outn)
     let load_diff = v(loadp) - v(loadn)
-    meas tran out_final find out_diff at=162.55n
+    meas tran out_final find out_diff at=163.05n
     meas tran out_start find out_diff at=$&start
-    meas tran load_final find load_diff at=162.55n
+    meas tran load_final find load_diff at=163.05n
 
     * The load is reset to vcmo before t0, so after an opposite step its own change can be zero.
     * Both errors are therefore taken against the output's step.
     let scale = abs(out_final - out_start)
     let out_error = abs(out_diff - out_final)/scale
     let load_error = abs(load_diff - load_final)/scale
-    meas tran out_worst max out_error from=$&late to=162.55n
-    meas tran load_worst max load_error from=$&late to=162.55n
+    meas tran out_worst max out_error from=$&late to=163.05n
+    meas tran load_worst max load_error from=$&late to=163.05n
     meas tran supply avg i(vdd) from=$&period_start to=$&start
     let worst = 100*out_worst
     if load_worst gt out_worst

@@ -44,7 +44,9 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - The virtual grounds have no DC path, so a static supply figure reads a tail current low.
      - high
      - A reset port in the integrator, asserted by every bench; current_ua is a mean over a clock period.
-     - integrator_step, not built yet
+     - integrator_step asserts rst through the operating point and the first p1, and takes current_ua
+       over the 40 ns before t0 (tests/test_integrator_step.py, currents differing in each period).
+       Run on the schematic only (doc/sc_integrator.md)
      - open
    * - 4
      - A wildcard pending row stays valid while any row under it fails.
@@ -60,7 +62,8 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
        for 1 % in 10 ns, and in its model the assist ratio is the inverse of the error that the SCA
        path leaves. The second is caught since the loop figures come from the
        closed loop (case 17): the halved pair gives 112.7 MHz at ss and 125 C against 120 MHz.
-     - faults check of signoff run; no_assist_path not built yet; motcap study conductance
+     - faults check of signoff run; no_assist_path not built yet; motcap study conductance. On the
+       schematic the assist ratio is 7.19 or more at the points run (doc/sc_integrator.md)
      - open
    * - 6
      - A fault patch written against a design file stops applying after a re-size.
@@ -72,7 +75,9 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - A step bench that starts from zero cannot tell a crossed PC wiring from a missing one.
      - medium
      - The step bench integrates one step before the measured one.
-     - integrator_step, not built yet
+     - tests/cases/crossed_precharge.patch in tests/test_sc_integrator.py at tt: the crossed case gives
+       4.1 % against 0.52 % with correct wiring, but 26.0 % with both paths off, because the SCA path
+       still works; the test is a listed miss
      - open
    * - 8
      - 570 uS at the input pair gives only 112 MHz into 750 fF, since the fold node loses signal current.
@@ -85,7 +90,7 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - 470 uA for the main OTA and 90 uA for each auxiliary OTA make exactly 650 uA.
      - medium
      - Main OTA budget 440 uA, checked in ota_ac at the integrator's bias by the main_ota_current row.
-     - ota_ac, 352.9 uA worst (ff, -40 C); integrator_step, not built yet
+     - ota_ac, 352.9 uA worst (ff, -40 C); integrator_step on the schematic, 536.4 uA at ff, -40 C
      - open
    * - 10
      - The CMFB loop closes inside the cell, so no bench can break it.
@@ -113,7 +118,8 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - high
      - The auxiliary OTA must hold its rows over 0.85 to 1.35 V, and the step bench must report steps
        of both signs after the first. Carried in the aux_ota and settling_error rows of signoff/pending.
-     - aux_dc over 0.85 to 1.35 V at nine points (row 2); integrator_step not built yet
+     - aux_dc over 0.85 to 1.35 V at nine points (row 2); integrator_step reports both signs, run on
+       the schematic only
      - open
    * - 14
      - The common-mode loop is checked only with 600 fF, but during the sampling phase each output
@@ -132,7 +138,8 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - high
      - The step bench must take the largest error from t0 + 10 ns to the end of p2 on both outputs
        and loads, with the load on the main OTA before t0 + 10 ns. Carried in the settling_error row.
-     - integrator_step, not built yet
+     - integrator_step; tests/test_integrator_step.py checks an overshoot crossing at t0 + 10 ns, a
+       load that joins late and a first-order step by hand. Not signed off on the extracted netlist
      - open
    * - 16
      - With one ibias port shared by three OTAs, the main OTA can be signed off fast at the full

@@ -33,7 +33,7 @@ def first_order_error(sign, gm):
     _, jump = np.linalg.solve(matrix, charge)
     final = before + CS / CINT * sampled
     tau = Integrator(CS, CINT, CLOAD).time_constant(gm)
-    return abs(jump - final) / abs(final - before) * math.exp(-(T0 + 10e-9 - (T0 + 2.05e-9)) / tau)
+    return abs(jump - final) / abs(final - before) * math.exp(-(T0 + 10e-9 - (T0 + 2.55e-9)) / tau)
 
 
 # FIRST-ORDER STAND-IN
@@ -88,8 +88,8 @@ def test_run_that_ends_before_p2_falls_gives_no_figure(tmp_path, monkeypatch):
     short = tmp_path / "benches"
     short.mkdir()
     text = BENCH.read_text()
-    assert "tran 20p 162.6n" in text
-    (short / "integrator_step.sp").write_text(text.replace("tran 20p 162.6n", "tran 20p 150n"))
+    assert "tran 20p 163.1n" in text
+    (short / "integrator_step.sp").write_text(text.replace("tran 20p 163.1n", "tran 20p 150n"))
     monkeypatch.setattr("test_benches.ROOT", tmp_path)
     (tmp_path / "benches" / "common.sp").write_text((ROOT / "benches" / "common.sp").read_text())
     run = tmp_path / "run"

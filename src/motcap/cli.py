@@ -8,14 +8,14 @@ from pathlib import Path
 import klayout.db as db
 
 from motcap import tech
-from motcap.blocks import aux_ota, fc_ota, switch_tg
+from motcap.blocks import aux_ota, fc_ota, sc_integrator, switch_tg
 from motcap.checks import rings
 from motcap.design import Design, DesignError
 from motcap.primitives.mosfet import SizeError
 from motcap.route import RouteError
 from motcap.study import conductance
 
-CELLS = {"fc_ota": fc_ota, "aux_ota": aux_ota, "switch_tg": switch_tg}
+CELLS = {"fc_ota": fc_ota, "aux_ota": aux_ota, "switch_tg": switch_tg, "sc_integrator": sc_integrator}
 
 
 def build_cell(name, designs):

@@ -1,0 +1,161 @@
+"""Fully differential SC integrator with switched-current-assisting and pre-charge paths."""
+
+from dataclasses import replace
+from pathlib import Path
+
+import klayout.db as db
+
+from motcap import route, tech
+from motcap.blocks import aux_ota, fc_ota
+from motcap.design import Design
+from motcap.primitives.base import Drawn
+from motcap.primitives.mim_array import mim_array
+from motcap.primitives.switch import transmission_gate
+
+NAME = "sc_integrator"
+PORTS = ["inp", "inn", "outp", "outn", "loadp", "loadn", "vcmi", "vcmo", "rst", "rstb", "ibias",
+         "p1", "p1b", "p2", "p2b", "p2sca", "p2scab", "p2pc", "p2pcb", "vdda", "vssa"]
+SUPPLIES = ("vdda", "vssa")
+CLASSES = ("sample", "reference", "summing", "reset", "copy", "assist_output", "assist_reference", "precharge", "load")
+
+# Each side's switches: name, nodes, phase, class. Nets ending in _ are completed with the side (p, n);
+# sum_ is the summing node whose Cint goes to out_, and opp_ the other side's input.
+SWITCHES = [
+    ("S1", "in_", "csa_", "p1", "sample"),          # samples the input onto Cs
+    ("S2", "csa_", "vcmo", "p2", "reference"),      # Cs input plate to vcmo, which steps the charge over
+    ("S3", "csb_", "vcmi", "p1", "reference"),      # Cs summing plate to vcmi while sampling
+    ("S4", "csb_", "sum_", "p2", "summing"),        # Cs onto the summing node
+    ("S5", "sum_", "vcmi", "rst", "reset"),
+    ("S6", "out_", "vcmo", "rst", "reset"),
+    ("S7", "aux_", "cao_", "p1", "copy"),           # auxiliary copy of the output onto CA
+    ("S8", "opp_", "cai_", "p1", "copy"),           # the other side's input onto CA
+    ("S9", "cao_", "out_", "p2sca", "assist_output"),  # CA pushes the output at the start of p2
+    ("S10", "cai_", "vcmo", "p2sca", "assist_reference"),
+    ("S11", "aux_", "load_", "p2pc", "precharge"),  # auxiliary output charges the load ahead of p2
+    ("S12", "out_", "load_", "p2", "load"),
+]
+# Which rows of the main OTA take which switches: the NMOS halves go in its p-tap rows and the PMOS
+# halves in its n-tap rows, spread so that the rows come out about as wide.
+NMOS_ROWS = {"nmos_bias": ("S9", "S10"), "nmos_main": ("S1", "S2", "S3", "S4", "S5", "S6", "S11", "S12"),
+             "input": ("S7", "S8")}
+PMOS_ROWS = {"pmos_bias": ("S9", "S10"), "pmos_main": ("S1", "S2", "S3", "S4", "S5", "S6", "S11", "S12"),
+             "pmos_cascode": ("S7", "S8")}
+AUX_ROWS = {"nmos_bias": "nmos", "pmos_bias": "pmos"}
+DUMMY = ("vdda", "vssa")        # dummy units' top and bottom plates, a supply decoupling capacitor
+SIDE_REACH = 10.0               # um beside the array where its buses meet their stubs
+OTA_ROWS = ("nmos_bias", "nmos_main", "input", "pmos_cascode", "pmos_main", "pmos_bias")
+
+
+def side_net(net, side):
+    other = "n" if side == "p" else "p"
+    if net == "in_":
+        return f"in{side}"
+    if net == "opp_":
+        return f"in{other}"
+    return f"{net[:-1]}{side}" if net.endswith("_") else net
+
+
+def plates_to_the_sides(array):
+    """The array with each bus reaching out beside it, p nets on the left and n nets on the right.
+
+    Its met4 top-plate buses lie above the units and its met3 bottom-plate buses below them, so the
+    first rise to the channel above and the second drop to the channel below, both clear of the units.
+    """
+    box = array.bbox()
+    left = db.DBox(box.left - SIDE_REACH, box.bottom, box.left - tech.SLOT_PITCH, box.top)
+    right = db.DBox(box.right + tech.SLOT_PITCH, box.bottom, box.right + SIDE_REACH, box.top)
+    terminals = []
+    for terminal in array.terminals:
+        reach = left if terminal.net.endswith("p") or terminal.net == DUMMY[0] else right
+        reach = db.DBox(reach.left, terminal.drawn.bottom, reach.right, terminal.drawn.top)
+        terminals.append(replace(terminal, reach=reach, down=terminal.layer == tech.MET3))
+    return Drawn(array.cell, terminals, array.devices)
+
+
+def read(design):
+    sizes = {"nmos": design.group("switch_nmos"), "pmos": design.group("switch_pmos")}
+    for key in CLASSES:
+        value = design.table(f"switch_fingers.{key}")
+        if (not isinstance(value, list) or len(value) != 2
+                or not all(isinstance(count, int) and not isinstance(count, bool) and count > 0 for count in value)):
+            design.fail(f"switch_fingers.{key}", value, "not [NMOS fingers, PMOS fingers], two positive whole numbers")
+        sizes[key] = value
+    for key in ("sampling", "integrating", "assist"):
+        sizes[key] = design.count(f"capacitors.{key}")
+    sizes["unit"] = (design.size("capacitors.unit_w"), design.size("capacitors.unit_l"))
+    return sizes
+
+
+def main_ota(layout, designs):
+    """The main OTA's rows with the integrator's nets."""
+    nets = {"inp": "sumn", "inn": "sump", "outp": "outp", "outn": "outn", "cmsp": "outp", "cmsn": "outn",
+            "vcmo": "vcmo", "ibias": "ibias", "iaux1": "auxbiasp", "iaux2": "auxbiasn"}
+    rows = fc_ota.rows(layout, Design(Path(designs) / "fc_ota.toml"), name=f"{NAME}_ota")
+    return route.renamed(rows, lambda net: net if net in SUPPLIES else nets.get(net, f"xota_{net}"),
+                         lambda device: f"xota_{device}")
+
+
+def auxiliary(layout, designs, side):
+    nets = {"inp": f"out{side}", "inn": f"aux{side}", "out": f"aux{side}", "ibias": f"auxbias{side}"}
+    rows = aux_ota.rows(layout, Design(Path(designs) / "aux_ota.toml"), name=f"{NAME}_aux{side}")
+    return route.renamed(rows, lambda net: net if net in SUPPLIES else nets.get(net, f"xaux{side}_{net}"),
+                         lambda device: f"xaux{side}_{device}")
+
+
+def build(layout, design):
+    """The sc_integrator cell and its schematic netlist from a Design, with the OTAs' design files beside it."""
+    size = read(design)
+    designs = design.path.parent
+    ota = {row.name: row for row in main_ota(layout, designs)}
+    aux = {side: {row.name: row for row in auxiliary(layout, designs, side)} for side in "pn"}
+
+    # SWITCHES
+    halves, devices = {}, []
+    for side in "pn":
+        for number, low, high, phase, kind in SWITCHES:
+            model_n, w_n, l_n = size["nmos"]
+            model_p, w_p, l_p = size["pmos"]
+            fingers_n, fingers_p = size[kind]
+            lower, upper = transmission_gate(
+                layout, f"{NAME}_{number.lower()}{side}", (model_n, w_n, l_n, fingers_n), (model_p, w_p, l_p, fingers_p),
+                side_net(low, side), side_net(high, side), phase, f"{phase}b",
+                devices=(f"M{number}N{side.upper()}", f"M{number}P{side.upper()}"))
+            halves[number, side] = (lower, upper)
+
+    # CAPACITORS
+    groups = []
+    for side in "pn":
+        groups += [(f"cs{side}", f"csb{side}", f"csa{side}", size["sampling"]),
+                   (f"cint{side}", f"sum{side}", f"out{side}", size["integrating"]),
+                   (f"ca{side}", f"cao{side}", f"cai{side}", size["assist"])]
+    capacitors = plates_to_the_sides(mim_array(layout, f"{NAME}_capacitors", *size["unit"], groups, DUMMY))
+
+    # ROWS
+    # The p side sits left of the main OTA and the n side right, in mirror order, so the halves match.
+    def around(row, left, right, name=None):
+        drawn = left + [place.drawn for place in row.items] + right
+        return route.Row(name or row.name, row.ring, row.body, route.side_by_side(*drawn))
+
+    rows = []
+    for row in (ota[name] for name in OTA_ROWS):
+        half = 0 if row.name in NMOS_ROWS else 1
+        numbers = NMOS_ROWS.get(row.name) or PMOS_ROWS[row.name]
+        left = [halves[number, "p"][half] for number in numbers]
+        right = [halves[number, "n"][half] for number in reversed(numbers)]
+        if row.name in AUX_ROWS:
+            left += [place.drawn for place in aux["p"][AUX_ROWS[row.name]].items]
+            right = [place.drawn for place in reversed(aux["n"][AUX_ROWS[row.name]].items)] + right
+        rows.append(around(row, left, right))
+    rows.append(route.Row("capacitors", "ptap", "vssa", route.side_by_side(capacitors), crossable=False))
+    top = route.assemble(layout, NAME, rows, PORTS)
+
+    # SCHEMATIC
+    # The OTAs are subcircuits of their own cells, so LVS flattens them to match the drawn cell.
+    own = [device for device in top.devices if not device.name.startswith(("xota_", "xauxp_", "xauxn_"))]
+    lines = [f".subckt {NAME} {' '.join(PORTS)}",
+             "xota sumn sump outp outn outp outn vcmo ibias auxbiasp auxbiasn vdda vssa fc_ota",
+             "xauxp outp auxp auxp auxbiasp vdda vssa aux_ota",
+             "xauxn outn auxn auxn auxbiasn vdda vssa aux_ota"]
+    lines += [device.line() for device in own]
+    lines.append(f".ends {NAME}")
+    return top, "\n".join(lines) + "\n"

@@ -1,0 +1,108 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from motcap import cli
+from motcap.blocks.sc_integrator import SWITCHES, side_net
+from motcap.design import DesignError
+from test_benches import run_bench
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGNS = ROOT / "designs"
+
+
+@pytest.fixture(scope="module")
+def built():
+    _, top, text = cli.build_cell("sc_integrator", DESIGNS)
+    return top, text
+
+
+def fets(text):
+    """(name, drain, gate, source, model) of every transistor line."""
+    return re.findall(r"^X(\S+) (\S+) (\S+) (\S+) \S+ sky130_fd_pr__(\S+) ", text, re.M)
+
+
+@pytest.mark.parametrize("side", "pn")
+@pytest.mark.parametrize("number, low, high, phase, kind", SWITCHES)
+def test_every_switch_joins_its_nodes_on_its_phase(built, side, number, low, high, phase, kind):
+    _, text = built
+    nodes = {side_net(low, side), side_net(high, side)}
+    for half, gate, model in (("N", phase, "nfet_01v8_lvt"), ("P", f"{phase}b", "pfet_01v8_lvt")):
+        fingers = [found for found in fets(text) if found[0].startswith(f"M{number}{half}{side.upper()}_")]
+        assert fingers, (number, half, side)
+        for _, drain, gate_net, source, kind_model in fingers:
+            assert {drain, source} == nodes and gate_net == gate and kind_model == model
+
+
+def test_halves_mirror_each_other(built):
+    top, _ = built
+    place = {}
+    for device in top.devices:
+        found = re.match(r"(MS\d+[NP])([PN])_", device.name)
+        if found:
+            place.setdefault((found.group(1), found.group(2)), []).append((device.x, device.y))
+    assert len(place) == 2 * 2 * len(SWITCHES)
+    for (switch, side), spots in place.items():
+        if side == "P":
+            # Snapping each item to the 5 nm grid may leave the two sides up to two grid steps apart.
+            for (x, y), (x_n, y_n) in zip(sorted((-x, y) for x, y in spots), sorted(place[switch, "N"])):
+                assert x_n == pytest.approx(x, abs=0.011) and y_n == pytest.approx(y, abs=1e-6), switch
+
+
+def test_capacitor_groups(built):
+    _, text = built
+    units = re.findall(r"^XC\S+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)$", text, re.M)
+    count = lambda top, bottom: sum(1 for unit in units if unit[:2] == (top, bottom))
+    for side in "pn":
+        assert count(f"csb{side}", f"csa{side}") == 1
+        assert count(f"sum{side}", f"out{side}") == 2
+        assert count(f"cao{side}", f"cai{side}") == 5
+    assert count("vdda", "vssa") == len(units) - 16 > 0
+    assert {(w, l) for _, _, w, l in units} == {("11.835", "11.835")}
+
+
+def test_the_otas_are_subcircuits(built):
+    _, text = built
+    assert re.search(r"^xota sumn sump outp outn outp outn vcmo ibias auxbiasp auxbiasn vdda vssa fc_ota$", text, re.M)
+    assert re.search(r"^xauxp outp auxp auxp auxbiasp vdda vssa aux_ota$", text, re.M)
+    assert re.search(r"^xauxn outn auxn auxn auxbiasn vdda vssa aux_ota$", text, re.M)
+
+
+@pytest.mark.parametrize("value", ["4", "[2]", "[2, 0]", "[2, \"x\"]"])
+def test_garbled_switch_size_fails(tmp_path, value):
+    shutil.copytree(DESIGNS, tmp_path / "designs")
+    path = tmp_path / "designs" / "sc_integrator.toml"
+    path.write_text(re.sub(r"^sample = \[2, 3\]", f"sample = {value}", path.read_text(), flags=re.M))
+    with pytest.raises(DesignError, match="switch_fingers.sample"):
+        cli.build_cell("sc_integrator", tmp_path / "designs")
+
+
+# CROSSED PRE-CHARGE
+@pytest.mark.xfail(strict=False, reason="listed miss: with the PC outputs crossed the SCA path still carries the "
+                   "output, so at tt the error is 4.1 % against 26.0 % with both paths off")
+def test_crossed_precharge_is_worse_than_no_assistance(tmp_path):
+    """The case in tests/cases/crossed_precharge.patch, on the schematic at tt: about 3 min."""
+    copy = tmp_path / "copy"
+    for folder in ("src", "designs"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "cases" / "crossed_precharge.patch")],
+                          cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    script = ("from motcap import cli\n"
+              "for name in ('fc_ota', 'aux_ota', 'sc_integrator'):\n"
+              "    print(cli.build_cell(name, 'designs')[2])\n")
+    netlists = subprocess.run([sys.executable, "-c", script], cwd=copy,
+                              capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(copy / "src")})
+    assert netlists.returncode == 0, netlists.stderr
+    assert "loadp p2pc auxn" in netlists.stdout
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
+    run = tmp_path / "run"
+    run.mkdir()
+    found, log = run_bench(run, f".lib {models} tt\n.options klu\n{netlists.stdout}", bench="integrator_step")
+    assert "settling_error_pct" in found, log[-3000:]
+    assert found["settling_error_pct"] > found["settling_error_off_pct"]

@@ -8,7 +8,8 @@ every finger, is written from the same file.
 
 The first block is the main OTA (fc_ota) of a fully differential switched-capacitor integrator. Its
 design note is doc/fc_ota.md. The auxiliary OTA (aux_ota), a buffer that drives the integrator's assist
-paths, is described in doc/aux_ota.md.
+paths, is described in doc/aux_ota.md. The integrator itself (sc_integrator), with its switches
+(doc/switches.md) and MIM array (doc/mim_array.md), is described in doc/sc_integrator.md.
 
 `motcap study conductance` recomputes the reference paper's conductance figures for 1 % settling
 (14.26 and 8.12 Cs/t_clk) and, given our capacitors and window, the conductance the main OTA needs
