@@ -30,24 +30,24 @@ place they would settle at 2 vcmi - vcmo = 1.3 V.
 ## Switches
 
 Every switched node stays between 0.85 and 1.35 V (inputs and outputs at 1.1 V +- 0.25 V, summing
-nodes at vcmi = 1.2 V), so every switch is a low-threshold transmission gate: nfet_01v8_lvt at
+nodes at vcmi = 1.2 V, which dipped to 1.16 V at the start of p2 in a schematic probe at tt), so every switch is a low-threshold transmission gate: nfet_01v8_lvt at
 L = 0.15 um gated by the phase and pfet_01v8_lvt at L = 0.35 um gated by its complement. None needs
 a standard NMOS switch, which is for nodes below 0.6 V. Each half has a dummy finger at each end.
 
-| Switch | Nodes (p side) | Phase | NMOS / PMOS W (um) | Capacitor | Purpose |
-|---|---|---|---|---|---|
-| S1 | inp, csap | p1 | 8 / 24 | Cs | samples the input |
-| S2 | csap, vcmo | p2 | 8 / 24 | Cs | steps Cs to vcmo |
-| S3 | csbp, vcmi | p1 | 8 / 24 | Cs | holds Cs's summing plate |
-| S4 | csbp, sump | p2 | 8 / 24 | Cs | joins Cs to the summing node |
-| S5 | sump, vcmi | rst | 24 / 48 | Cint | reset |
-| S6 | outp, vcmo | rst | 24 / 48 | Cint | reset |
-| S7 | auxp, caop | p1 | 40 / 88 | CA | copies the output onto CA |
-| S8 | inn, caip | p1 | 40 / 88 | CA | samples the opposite input onto CA |
-| S9 | caop, outp | p2sca | 56 / 88 | CA | CA pushes the output |
-| S10 | caip, vcmo | p2sca | 64 / 88 | CA | steps CA to vcmo |
-| S11 | auxp, loadp | p2pc | 24 / 48 | load | pre-charges the load |
-| S12 | outp, loadp | p2 | 24 / 48 | load | joins the load to the output |
+| Switch | Nodes (p side) | Phase | NMOS / PMOS W (um) | Capacitor | Node voltage (V) | Purpose |
+|---|---|---|---|---|---|---|
+| S1 | inp, csap | p1 | 8 / 24 | Cs | 0.85 to 1.35 | samples the input |
+| S2 | csap, vcmo | p2 | 8 / 24 | Cs | 0.85 to 1.35 | steps Cs to vcmo |
+| S3 | csbp, vcmi | p1 | 8 / 24 | Cs | 1.2 | holds Cs's summing plate |
+| S4 | csbp, sump | p2 | 8 / 24 | Cs | about 1.15 to 1.25 | joins Cs to the summing node |
+| S5 | sump, vcmi | rst | 24 / 48 | Cint | 1.2 | reset |
+| S6 | outp, vcmo | rst | 24 / 48 | Cint | 0.85 to 1.35 | reset |
+| S7 | auxp, caop | p1 | 40 / 88 | CA | 0.85 to 1.35 | copies the output onto CA |
+| S8 | inn, caip | p1 | 40 / 88 | CA | 0.85 to 1.35 | samples the opposite input onto CA |
+| S9 | caop, outp | p2sca | 56 / 88 | CA | 0.85 to 1.35 | CA pushes the output |
+| S10 | caip, vcmo | p2sca | 64 / 88 | CA | 0.85 to 1.35 | steps CA to vcmo |
+| S11 | auxp, loadp | p2pc | 24 / 48 | load | 0.85 to 1.35 | pre-charges the load |
+| S12 | outp, loadp | p2 | 24 / 48 | load | 0.85 to 1.35 | joins the load to the output |
 
 The n side mirrors the p side. The sizes come from a schematic exploration of on-resistance (ss,
 -40 C, 0.8 to 1.4 V, run outside the repository) and of the step response. In that exploration the
