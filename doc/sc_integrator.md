@@ -94,7 +94,11 @@ The schematic runs took 111 to 198 s each, three at a time on this machine.
 
 The error row is missed on the schematic at tt and 125 C, ss and 27 C, and ss and 125 C. In an
 exploration with ideal capacitors and no layout junctions the same sizes and timing gave 0.40 % at
-worst, so the junctions and end dummies of the drawn switches cost most of the margin. No figure is signed off yet. One run on the
-extracted netlist of an earlier version of the cell (smaller switches, the same array) took 20.5 min
-on one core at tt, with 29782 resistors in the extracted cell, against the plan's 90 s. The bench is
+worst, so the junctions and end dummies of the drawn switches cost most of the margin.
+
+On the extracted netlist at tt and 27 C (the bench added to a copy of the configuration and run with
+`signoff sim signoff/sc_integrator.toml integrator_step --corner tt --at temp=27 -j 1`), the error is
+4.45 % with the paths on and 43.3 % with them off, the assist ratio 6.53 and the current 526.9 uA. The
+wiring therefore costs far more than the devices, and the run took 1306 s on one core against the
+plan's 90 s. The extracted cell has about 28000 resistors, most of them on vdda. The bench is
 therefore not listed in the configuration, and the integrator rows stay in signoff/pending.
