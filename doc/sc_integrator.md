@@ -100,5 +100,5 @@ On the extracted netlist at tt and 27 C (the bench added to a copy of the config
 `signoff sim signoff/sc_integrator.toml integrator_step --corner tt --at temp=27 -j 1`), the error is
 4.45 % with the paths on and 43.3 % with them off, the assist ratio 6.53 and the current 526.9 uA. The
 wiring therefore costs far more than the devices, and the run took 1306 s on one core against the
-plan's 90 s. The extracted cell has about 28000 resistors, most of them on vdda. The bench is
+plan's 90 s. The extracted cell has 29662 resistors, 24349 of them on vdda. The bench is
 therefore not listed in the configuration, and the integrator rows stay in signoff/pending.
