@@ -227,7 +227,7 @@ def test_sizes_at_the_limits_are_drawn(layout, w, space):
 
 
 # UNIT CAPACITANCE
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice"
+MODELS = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice"
 UNIT_DECK = Path(__file__).resolve().parent / "cases" / "mim_unit.sp"
 
 

@@ -139,7 +139,7 @@ def test_an_open_switch_voids_the_run(tmp_path):
 
 # HAND CHECK WITH THE KIT'S MODELS
 def kit_header(corner="tt"):
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     assert library.is_file(), f"{library} is missing"
     return f".lib {library} {corner}\n.param vdd=1.8\n.temp 27"
 

@@ -290,7 +290,7 @@ def assemble(layout, name, rows, ports):
         # A bus carries its via3 inside its own width, so no pad on the bus's layer crowds the next bus.
         if terminal.layer == tech.MET4:
             via3(top, x, y0, [tech.MET3])
-        elif terminal.down:
+        elif terminal.down and terminal.layer == tech.MET3:
             # A met3 stub would cross the other met3 plates' buses below this one, so it drops on met4.
             via3(top, x, y0, [tech.MET4])
             draw.box(top, tech.MET4, x - half, y0 - half, x + half, y1 + half)

@@ -15,7 +15,6 @@ from motcap.primitives.switch import transmission_gate
 NAME = "sc_integrator"
 PORTS = ["inp", "inn", "outp", "outn", "loadp", "loadn", "vcmi", "vcmo", "rst", "rstb", "ibias",
          "p1", "p1b", "p2", "p2b", "p2sca", "p2scab", "p2pc", "p2pcb", "vdda", "vssa"]
-SUPPLIES = ("vdda", "vssa")
 CLASSES = ("sample", "reference", "summing", "reset", "copy", "assist_output", "assist_reference", "precharge", "load")
 
 # Each side's switches: name, nodes, phase, class. Nets ending in _ are completed with the side (p, n);
@@ -86,31 +85,38 @@ def read(design):
     return sizes
 
 
-def main_ota(layout, designs):
-    """The main OTA's rows with the integrator's nets."""
-    nets = {"inp": "sumn", "inn": "sump", "outp": "outp", "outn": "outn", "cmsp": "outp", "cmsn": "outn",
-            "vcmo": "vcmo", "ibias": "ibias", "iaux1": "auxbiasp", "iaux2": "auxbiasn"}
-    rows = fc_ota.rows(layout, Design(Path(designs) / "fc_ota.toml"), name=f"{NAME}_ota")
-    return route.renamed(rows, lambda net: net if net in SUPPLIES else nets.get(net, f"xota_{net}"),
-                         lambda device: f"xota_{device}")
+def ota_nets():
+    """The main OTA's ports on the integrator's nets."""
+    return {"inp": "sumn", "inn": "sump", "outp": "outp", "outn": "outn", "cmsp": "outp", "cmsn": "outn",
+            "vcmo": "vcmo", "ibias": "ibias", "iaux1": "auxbiasp", "iaux2": "auxbiasn", "vdda": "vdda", "vssa": "vssa"}
 
 
-def auxiliary(layout, designs, side):
-    nets = {"inp": f"out{side}", "inn": f"aux{side}", "out": f"aux{side}", "ibias": f"auxbias{side}"}
-    rows = aux_ota.rows(layout, Design(Path(designs) / "aux_ota.toml"), name=f"{NAME}_aux{side}")
-    return route.renamed(rows, lambda net: net if net in SUPPLIES else nets.get(net, f"xaux{side}_{net}"),
-                         lambda device: f"xaux{side}_{device}")
+def aux_nets(side):
+    """One auxiliary OTA's ports, as a buffer of that side's output."""
+    return {"inp": f"out{side}", "inn": f"aux{side}", "out": f"aux{side}", "ibias": f"auxbias{side}",
+            "vdda": "vdda", "vssa": "vssa"}
+
+
+def placed_rows(block, layout, designs, instance, nets):
+    """A block's rows with its ports on the integrator's nets and its inner nets under the instance name."""
+    rows = block.rows(layout, Design(Path(designs) / f"{block.NAME}.toml"), name=f"{NAME}_{instance[1:]}")   # cells: xota gives ota
+    return route.renamed(rows, lambda net: nets.get(net, f"{instance}_{net}"), lambda device: f"{instance}_{device}")
+
+
+def instance_line(block, instance, nets):
+    return f"{instance} {' '.join(nets[port] for port in block.PORTS)} {block.NAME}"
 
 
 def build(layout, design):
     """The sc_integrator cell and its schematic netlist from a Design, with the OTAs' design files beside it."""
     size = read(design)
     designs = design.path.parent
-    ota = {row.name: row for row in main_ota(layout, designs)}
-    aux = {side: {row.name: row for row in auxiliary(layout, designs, side)} for side in "pn"}
+    ota = {row.name: row for row in placed_rows(fc_ota, layout, designs, "xota", ota_nets())}
+    aux = {side: {row.name: row for row in placed_rows(aux_ota, layout, designs, f"xaux{side}", aux_nets(side))}
+           for side in "pn"}
 
     # SWITCHES
-    halves, devices = {}, []
+    halves = {}
     for side in "pn":
         for number, low, high, phase, kind in SWITCHES:
             model_n, w_n, l_n = size["nmos"]
@@ -132,9 +138,9 @@ def build(layout, design):
 
     # ROWS
     # The p side sits left of the main OTA and the n side right, in mirror order, so the halves match.
-    def around(row, left, right, name=None):
+    def around(row, left, right):
         drawn = left + [place.drawn for place in row.items] + right
-        return route.Row(name or row.name, row.ring, row.body, route.side_by_side(*drawn))
+        return route.Row(row.name, row.ring, row.body, route.side_by_side(*drawn))
 
     rows = []
     for row in (ota[name] for name in OTA_ROWS):
@@ -152,10 +158,8 @@ def build(layout, design):
     # SCHEMATIC
     # The OTAs are subcircuits of their own cells, so LVS flattens them to match the drawn cell.
     own = [device for device in top.devices if not device.name.startswith(("xota_", "xauxp_", "xauxn_"))]
-    lines = [f".subckt {NAME} {' '.join(PORTS)}",
-             "xota sumn sump outp outn outp outn vcmo ibias auxbiasp auxbiasn vdda vssa fc_ota",
-             "xauxp outp auxp auxp auxbiasp vdda vssa aux_ota",
-             "xauxn outn auxn auxn auxbiasn vdda vssa aux_ota"]
+    lines = [f".subckt {NAME} {' '.join(PORTS)}", instance_line(fc_ota, "xota", ota_nets()),
+             instance_line(aux_ota, "xauxp", aux_nets("p")), instance_line(aux_ota, "xauxn", aux_nets("n"))]
     lines += [device.line() for device in own]
     lines.append(f".ends {NAME}")
     return top, "\n".join(lines) + "\n"
