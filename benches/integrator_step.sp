@@ -29,6 +29,8 @@ vp2b p2b 0 pwl(0 {hi} 22.1n {hi} 22.2n 0 39n 0 39.1n {hi} 62.1n {hi} 62.2n 0 163
 vp2sca p2sca 0 pwl(0 0 22.1n 0 22.2n {hi} 23.2n {hi} 23.3n 0 62.1n 0 62.2n {hm} 63.2n {hm} 63.3n 0)
 vp2scab p2scab 0 pwl(0 {hi} 22.1n {hi} 22.2n 0 23.2n 0 23.3n {hi} 62.1n {hi} 62.2n {hi-hm} 63.2n {hi-hm} 63.3n {hi})
 vt0 t0 0 59.6
+* The corner of vmark puts a time point at t0 + 10 ns, where the error is first read.
+vmark mark 0 pwl(0 0 69.6n 0 69.7n 1)
 
 * INPUT
 * The first step (+0.5 V) is sampled under reset and integrated in the first p2. The measured step,
@@ -45,6 +47,12 @@ sresetp loadp vcmo p1 0 reset
 sresetn loadn vcmo p1 0 reset
 .model reset sw vt=0.9 vh=0.1 ron=10 roff=1e12
 
+* ACCURACY
+* Steps of 0.1 ns, growing to 0.5 ns where nothing moves, with reltol 1e-4 and a time point at
+* t0 + 10 ns. Against 20 ps steps, the error at t0 + 10 ns moved by less than 0.03 points on the
+* extracted integrator at tt and 27 C, and a run took a fifth of the time (doc/sc_integrator.md).
+.options reltol=1e-4
+
 .control
 set errors = ( )
 set currents = ( )
@@ -53,7 +61,7 @@ foreach assisted 1 0
     alterparam assist = $assisted
     alterparam sign = $polarity
     reset
-    tran 20p 163.1n
+    tran 100p 163.1n 0 500p
     let start = v(t0)[0]*1e-9
     let late = start + 10n
     let period_start = start - 40n

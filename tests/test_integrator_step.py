@@ -88,8 +88,8 @@ def test_run_that_ends_before_p2_falls_gives_no_figure(tmp_path, monkeypatch):
     short = tmp_path / "benches"
     short.mkdir()
     text = BENCH.read_text()
-    assert "tran 20p 163.1n" in text
-    (short / "integrator_step.sp").write_text(text.replace("tran 20p 163.1n", "tran 20p 150n"))
+    assert "tran 100p 163.1n 0 500p" in text
+    (short / "integrator_step.sp").write_text(text.replace("tran 100p 163.1n 0 500p", "tran 100p 150n 0 500p"))
     monkeypatch.setattr("test_benches.ROOT", tmp_path)
     (tmp_path / "benches" / "common.sp").write_text((ROOT / "benches" / "common.sp").read_text())
     run = tmp_path / "run"

@@ -269,3 +269,80 @@ def test_unit_simulation_agrees_with_the_model_by_hand(tmp_path, w, l, rc):
 
 def test_unit_deck_without_a_figure_gives_none(tmp_path):
     assert simulate_unit(tmp_path, UNIT, UNIT, deck=UNIT_DECK.read_text().replace('echo "c_ff', 'echo "other')) is None
+
+
+# BUSES BELOW
+BELOW_ORDER = ["sp", "vgp", "ap", "xp", "outp", "bp", "dtop", "dbot", "bn", "outn", "xn", "an", "vgn", "sn"]
+
+
+def test_below_every_bus_drops_to_one_pad_in_the_order_given(layout):
+    drawn = build(layout, INTEGRATOR, buses="below", drops=BELOW_ORDER)
+    pads = sorted(drawn.terminals, key=lambda terminal: terminal.drawn.center().x)
+    assert [terminal.net for terminal in pads] == BELOW_ORDER
+    assert all(terminal.layer == tech.MET4 and terminal.down for terminal in pads)
+    assert len({round(terminal.drawn.center().y, 3) for terminal in pads}) == 1
+    box = drawn.bbox()
+    assert all(terminal.drawn.bottom == pytest.approx(box.bottom) for terminal in pads)
+    for left, right in zip(pads, pads[1:]):
+        # A pad may grow across its reach, so neighbouring reaches keep a met4 space apart.
+        assert right.reach.left - left.reach.right >= tech.MET4_SPACE - 1e-6
+    for terminal in pads:
+        assert terminal.reach.left <= terminal.drawn.left and terminal.drawn.right <= terminal.reach.right
+
+
+def test_below_units_reach_their_pads(layout):
+    drawn = build(layout, INTEGRATOR, buses="below", drops=BELOW_ORDER)
+    layout = drawn.cell.layout()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, drawn.cell, []))
+    layer = {spec: l2n.make_polygon_layer(layout.layer(*spec), str(spec))
+             for spec in (tech.MET2, tech.VIA2, tech.MET3, tech.VIA3, tech.MET4, tech.CAPM)}
+    for spec in layer:
+        l2n.connect(layer[spec])
+    for low, via, high in ((tech.MET2, tech.VIA2, tech.MET3), (tech.MET3, tech.VIA3, tech.MET4)):
+        l2n.connect(layer[low], layer[via])
+        l2n.connect(layer[via], layer[high])
+    l2n.extract_netlist()
+    net_of = {terminal.net: l2n.probe_net(layer[tech.MET4], terminal.drawn.center()) for terminal in drawn.terminals}
+    assert len({id(net) for net in net_of.values()}) == len(net_of)
+    for device in drawn.devices:
+        point = db.DPoint(device.x, device.y)
+        # The top plate is the met4 cover over the unit; the bottom plate is the met3 under it.
+        assert l2n.probe_net(layer[tech.MET4], point).cluster_id == net_of[device.top].cluster_id, device.name
+        assert l2n.probe_net(layer[tech.MET3], point).cluster_id == net_of[device.bottom].cluster_id, device.name
+
+
+@pytest.mark.parametrize("groups", CASES[:2] + [pytest.param(INTEGRATOR, id="integrator")])
+def test_below_keeps_the_core_centroid(layout, groups):
+    core = [device for device in build(layout, groups, buses="below").devices if not device.dummy]
+    cx, cy = centroid(core)
+    for name, _, _, count in groups:
+        if count % 2 == 0:
+            x, y = centroid(members(build(layout, groups, buses="below"), name))
+            assert abs(x - cx) <= tech.GRID and abs(y - cy) <= tech.GRID, name
+
+
+def test_below_narrows_only_the_dummy_columns(layout):
+    split, below = build(layout, INTEGRATOR), build(layout, INTEGRATOR, buses="below")
+    xs = lambda drawn: sorted({round(device.x, 3) for device in drawn.devices})
+    pitches = lambda drawn: [round(b - a, 3) for a, b in zip(xs(drawn), xs(drawn)[1:])]
+    assert pitches(below)[1:-1] == pitches(split)[1:-1]
+    assert pitches(below)[0] < pitches(split)[0]
+    assert below.bbox().width() < split.bbox().width()
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"buses": "above"}, "buses = 'above' is not 'split' or 'below'"),
+    ({"drops": BELOW_ORDER}, "drops are drawn only with buses = 'below'"),
+    ({"buses": "below", "drops": BELOW_ORDER[:-1]}, "is not every bus net once"),
+    ({"buses": "below", "drops": BELOW_ORDER[:-1] + ["sp"]}, "is not every bus net once"),
+    ({"buses": "below", "drops": BELOW_ORDER + ["nokit_net"]}, "is not every bus net once"),
+])
+def test_below_bad_options_fail(layout, options, message):
+    with pytest.raises(SizeError, match=re.escape(message)):
+        build(layout, INTEGRATOR, **options)
+
+
+def test_below_with_no_room_for_the_drops_fails(layout):
+    # Units 1 um wide are narrower than a pad, so no drop fits under them.
+    with pytest.raises(SizeError, match="drops need more room under the units"):
+        build(layout, INTEGRATOR, 1.0, 1.0, buses="below")

@@ -4,7 +4,7 @@ import pytest
 from motcap import tech
 from motcap.primitives.cascode_mirror import cascode_mirror
 from motcap.primitives.diff_pair import diff_pair
-from motcap.primitives.guard_ring import guard_ring
+from motcap.primitives.guard_ring import NTAP_CONTACT_PITCH, guard_ring
 from motcap.primitives.mosfet import SizeError, mosfet
 
 PAIR = dict(model="nfet_01v8", w=2.0, l=0.5, gate_a="inp", gate_b="inn", drain_a="dp", drain_b="dn",
@@ -111,5 +111,13 @@ def test_guard_ring_is_closed_and_contacted(layout, kind, implant):
     assert not (region(drawn.cell, tech.TAP) - region(drawn.cell, implant))
     licons = region(drawn.cell, tech.LICON)
     for side in (db.DBox(0, -1, 6, 0), db.DBox(0, 4, 6, 5), db.DBox(-1, 0, 0, 4), db.DBox(6, 0, 7, 4)):
-        assert (licons & db.Region(side.to_itype(tech.DBU))).count() > 3
+        assert (licons & db.Region(side.to_itype(tech.DBU))).count() >= (4 if kind == "ptap" else 1)
     assert bool(region(drawn.cell, tech.NWELL)) == (kind == "ntap")
+
+
+@pytest.mark.parametrize("kind, pitch", [("ptap", tech.LICON_SIZE + tech.LICON_SPACE), ("ntap", NTAP_CONTACT_PITCH)])
+def test_guard_ring_contact_pitch(layout, kind, pitch):
+    drawn = guard_ring(layout, "ring", db.DBox(0, 0, 20, 4), kind, "body")
+    bottom = db.Region(db.DBox(0, -1, 20, 0).to_itype(tech.DBU))
+    xs = sorted(polygon.bbox().center().x * tech.DBU for polygon in (region(drawn.cell, tech.LICON) & bottom).each())
+    assert {round(b - a, 3) for a, b in zip(xs, xs[1:])} == {round(pitch, 3)}

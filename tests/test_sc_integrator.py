@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -58,11 +59,12 @@ def test_capacitor_groups(built):
     _, text = built
     units = re.findall(r"^XC\S+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)$", text, re.M)
     count = lambda top, bottom: sum(1 for unit in units if unit[:2] == (top, bottom))
+    capacitors = tomllib.loads((DESIGNS / "sc_integrator.toml").read_text())["capacitors"]
     for side in "pn":
-        assert count(f"csb{side}", f"csa{side}") == 1
-        assert count(f"sum{side}", f"out{side}") == 2
-        assert count(f"cao{side}", f"cai{side}") == 5
-    assert count("vdda", "vssa") == len(units) - 16 > 0
+        assert count(f"csb{side}", f"csa{side}") == capacitors["sampling"] == 1
+        assert count(f"sum{side}", f"out{side}") == capacitors["integrating"] == 2
+        assert count(f"cao{side}", f"cai{side}") == capacitors["assist"]
+    assert count("vdda", "vssa") == len(units) - 2 * (3 + capacitors["assist"]) > 0
     assert {(w, l) for _, _, w, l in units} == {("11.835", "11.835")}
 
 
@@ -84,9 +86,9 @@ def test_garbled_switch_size_fails(tmp_path, value):
 
 # CROSSED PRE-CHARGE
 @pytest.mark.xfail(strict=False, reason="listed miss: with the PC outputs crossed the SCA path still carries the "
-                   "output, so at tt the error is 4.1 % against 26.0 % with both paths off")
+                   "output, so at tt the error is 2.6 % against 22.1 % with both paths off")
 def test_crossed_precharge_is_worse_than_no_assistance(tmp_path):
-    """The case in tests/cases/crossed_precharge.patch, on the schematic at tt: about 3 min."""
+    """The case in tests/cases/crossed_precharge.patch, on the schematic at tt: about 30 s."""
     copy = tmp_path / "copy"
     for folder in ("src", "designs"):
         shutil.copytree(ROOT / folder, copy / folder)

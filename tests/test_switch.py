@@ -26,6 +26,20 @@ def test_switch_alternates_its_ends_between_two_dummies(layout):
         assert dummy.source == dummy.drain and dummy.source in (neighbour.source, neighbour.drain)
 
 
+def test_switch_without_dummies_has_only_its_channel(layout):
+    drawn = switch(layout, "sw", "nfet_01v8", 2.0, 0.15, 3, "a", "b", "clk", "vssa", device="MS", dummies=False)
+    row = sorted(drawn.devices, key=lambda device: device.x)
+    assert [device.name for device in row] == [f"MS_{index}" for index in range(3)]
+    assert all({device.source, device.drain} == {"a", "b"} and device.gate == "clk" for device in row)
+
+
+def test_transmission_gate_without_dummies(layout):
+    lower, upper = transmission_gate(layout, "tg", GATE_N, GATE_P, "a", "b", "clk", "clkb", devices=("MTN", "MTP"),
+                                     dummies=False)
+    assert len(lower.devices) == GATE_N[3] and len(upper.devices) == GATE_P[3]
+    assert not any("dummy" in device.name for device in lower.devices + upper.devices)
+
+
 def test_transmission_gate_parts_go_to_their_own_rings(layout):
     lower, upper = transmission_gate(layout, "tg", GATE_N, GATE_P, "a", "b", "clk", "clkb", devices=("MTN", "MTP"))
     assert not lower.nwell and upper.nwell

@@ -34,7 +34,7 @@ class Placement:
 @dataclass
 class Row:
     name: str
-    ring: str          # ptap or ntap
+    ring: str          # ptap, ntap, or None for a row with no devices in the substrate
     body: str
     items: list = field(default_factory=list)   # Placement
     crossable: bool = True                      # False: no column may pass over the row (met3 inside)
@@ -112,6 +112,8 @@ def _build_row(layout, prefix, row):
             terminals.append(moved)
         devices += [device.moved(dx + shift, dy) for device in item.devices]
     content = content.moved(db.DVector(shift, 0))
+    if row.ring is None:
+        return Drawn(cell, terminals, devices)
     inner = content.enlarged(tech.RING_CLEARANCE, tech.RING_CLEARANCE)
     inner = db.DBox(tech.snap(inner.left - tech.GRID), tech.snap(inner.bottom - tech.GRID),
                     tech.snap(inner.right + tech.GRID), tech.snap(inner.top + tech.GRID))
@@ -288,16 +290,17 @@ def assemble(layout, name, rows, ports):
             draw.box(top, terminal.layer, min(terminal.drawn.left, x - reach), terminal.drawn.bottom,
                      max(terminal.drawn.right, x + reach), terminal.drawn.top)
         # A bus carries its via3 inside its own width, so no pad on the bus's layer crowds the next bus.
-        if terminal.layer == tech.MET4:
-            via3(top, x, y0, [tech.MET3])
-        elif terminal.down and terminal.layer == tech.MET3:
-            # A met3 stub would cross the other met3 plates' buses below this one, so it drops on met4.
-            via3(top, x, y0, [tech.MET4])
-            draw.box(top, tech.MET4, x - half, y0 - half, x + half, y1 + half)
+        if terminal.down and terminal.layer in (tech.MET3, tech.MET4):
+            # A met3 stub would cross the met3 buses below this one, so a bus that drops does so on met4.
+            if terminal.layer == tech.MET3:
+                via3(top, x, y0, [tech.MET4])
+            draw.box(top, tech.MET4, x - half, y0 + half, x + half, y1 - half)
             via3(top, x, y1, [tech.MET3, tech.MET4])
+        elif terminal.layer == tech.MET4:
+            via3(top, x, y0, [tech.MET3])
         else:
             draw.via_stack(top, x, y0, terminal.layer, tech.MET3)
-        if not (terminal.down and terminal.layer == tech.MET3):
+        if not (terminal.down and terminal.layer in (tech.MET3, tech.MET4)):
             draw.box(top, tech.MET3, x - half, y0 - half, x + half, y1 + half)
         draw.centred(top, tech.VIA2, x, y1, tech.VIA2_SIZE, tech.VIA2_SIZE)
     for net, slot, low, high in columns:

@@ -1,14 +1,10 @@
 """Fully differential SC integrator with switched-current-assisting and pre-charge paths."""
 
-from dataclasses import replace
 from pathlib import Path
 
-import klayout.db as db
-
-from motcap import route, tech
+from motcap import route
 from motcap.blocks import aux_ota, fc_ota
 from motcap.design import Design
-from motcap.primitives.base import Drawn
 from motcap.primitives.mim_array import mim_array
 from motcap.primitives.switch import transmission_gate
 
@@ -41,7 +37,6 @@ PMOS_ROWS = {"pmos_bias": ("S9", "S10"), "pmos_main": ("S1", "S2", "S3", "S4", "
              "pmos_cascode": ("S7", "S8")}
 AUX_ROWS = {"nmos_bias": "nmos", "pmos_bias": "pmos"}
 DUMMY = ("vdda", "vssa")        # dummy units' top and bottom plates, a supply decoupling capacitor
-SIDE_REACH = 10.0               # um beside the array where its buses meet their stubs
 OTA_ROWS = ("nmos_bias", "nmos_main", "input", "pmos_cascode", "pmos_main", "pmos_bias")
 
 
@@ -54,21 +49,10 @@ def side_net(net, side):
     return f"{net[:-1]}{side}" if net.endswith("_") else net
 
 
-def plates_to_the_sides(array):
-    """The array with each bus reaching out beside it, p nets on the left and n nets on the right.
-
-    Its met4 top-plate buses lie above the units and its met3 bottom-plate buses below them, so the
-    first rise to the channel above and the second drop to the channel below, both clear of the units.
-    """
-    box = array.bbox()
-    left = db.DBox(box.left - SIDE_REACH, box.bottom, box.left - tech.SLOT_PITCH, box.top)
-    right = db.DBox(box.right + tech.SLOT_PITCH, box.bottom, box.right + SIDE_REACH, box.top)
-    terminals = []
-    for terminal in array.terminals:
-        reach = left if terminal.net.endswith("p") or terminal.net == DUMMY[0] else right
-        reach = db.DBox(reach.left, terminal.drawn.bottom, reach.right, terminal.drawn.top)
-        terminals.append(replace(terminal, reach=reach, down=terminal.layer == tech.MET3))
-    return Drawn(array.cell, terminals, array.devices)
+def drop_order():
+    """The array's bus nets left to right where they drop below it: the p side left, the n side right in mirror order."""
+    plates = ["csb", "sum", "cao", "csa", "out", "cai"]
+    return [f"{net}p" for net in plates] + list(DUMMY) + [f"{net}n" for net in reversed(plates)]
 
 
 def read(design):
@@ -79,8 +63,12 @@ def read(design):
                 or not all(isinstance(count, int) and not isinstance(count, bool) and count > 0 for count in value)):
             design.fail(f"switch_fingers.{key}", value, "not [NMOS fingers, PMOS fingers], two positive whole numbers")
         sizes[key] = value
-    for key in ("sampling", "integrating", "assist"):
+    for key in ("sampling", "integrating", "assist", "rows"):
         sizes[key] = design.count(f"capacitors.{key}")
+    dummies = design.table("switch_fingers.end_dummies")
+    if not isinstance(dummies, bool):
+        design.fail("switch_fingers.end_dummies", dummies, "not true or false")
+    sizes["end_dummies"] = dummies
     sizes["unit"] = (design.size("capacitors.unit_w"), design.size("capacitors.unit_l"))
     return sizes
 
@@ -125,7 +113,7 @@ def build(layout, design):
             lower, upper = transmission_gate(
                 layout, f"{NAME}_{number.lower()}{side}", (model_n, w_n, l_n, fingers_n), (model_p, w_p, l_p, fingers_p),
                 side_net(low, side), side_net(high, side), phase, f"{phase}b",
-                devices=(f"M{number}N{side.upper()}", f"M{number}P{side.upper()}"))
+                devices=(f"M{number}N{side.upper()}", f"M{number}P{side.upper()}"), dummies=size["end_dummies"])
             halves[number, side] = (lower, upper)
 
     # CAPACITORS
@@ -134,7 +122,8 @@ def build(layout, design):
         groups += [(f"cs{side}", f"csb{side}", f"csa{side}", size["sampling"]),
                    (f"cint{side}", f"sum{side}", f"out{side}", size["integrating"]),
                    (f"ca{side}", f"cao{side}", f"cai{side}", size["assist"])]
-    capacitors = plates_to_the_sides(mim_array(layout, f"{NAME}_capacitors", *size["unit"], groups, DUMMY))
+    capacitors = mim_array(layout, f"{NAME}_capacitors", *size["unit"], groups, DUMMY, rows=size["rows"],
+                           buses="below", drops=drop_order())
 
     # ROWS
     # The p side sits left of the main OTA and the n side right, in mirror order, so the halves match.
@@ -152,7 +141,8 @@ def build(layout, design):
             left += [place.drawn for place in aux["p"][AUX_ROWS[row.name]].items]
             right = [place.drawn for place in reversed(aux["n"][AUX_ROWS[row.name]].items)] + right
         rows.append(around(row, left, right))
-    rows.append(route.Row("capacitors", "ptap", "vssa", route.side_by_side(capacitors), crossable=False))
+    # The array has no device in the substrate, so its row has no ring.
+    rows.append(route.Row("capacitors", None, "vssa", route.side_by_side(capacitors), crossable=False))
     top = route.assemble(layout, NAME, rows, PORTS)
 
     # SCHEMATIC

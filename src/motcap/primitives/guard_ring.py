@@ -6,6 +6,9 @@ from motcap.primitives.base import Drawn, Terminal
 LI_WIDTH = 0.23
 MET1_WIDTH = 0.32
 CORNER_KEEP = 0.2   # contacts stay this far from the inner corners
+# An n-tap ring carries only well leakage, and each contact on it is a node of the well's resistance
+# network: at the least pitch the integrator's extracted vdda held 27349 resistors, at 4 um 3135.
+NTAP_CONTACT_PITCH = 4.0
 
 
 def sides(inner, width):
@@ -44,12 +47,16 @@ def guard_ring(layout, name, inner, kind, net):
             draw.box(cell, spec, side.left, side.bottom, side.right, side.top)
     low_x, high_x = inner.left + CORNER_KEEP, inner.right - CORNER_KEEP
     low_y, high_y = inner.bottom + CORNER_KEEP, inner.top - CORNER_KEEP
+    licon_space, mcon_space = tech.LICON_SPACE, tech.MCON_SPACE
+    if kind == "ntap":
+        licon_space = round(NTAP_CONTACT_PITCH - tech.LICON_SIZE, 3)
+        mcon_space = round(NTAP_CONTACT_PITCH - tech.MCON_SIZE, 3)
     for y in (middle.bottom, middle.top):
-        draw.cut_row(cell, tech.LICON, tech.snap(y), low_x, high_x, tech.LICON_SIZE, tech.LICON_SPACE)
-        draw.cut_row(cell, tech.MCON, tech.snap(y), low_x, high_x, tech.MCON_SIZE, tech.MCON_SPACE)
+        draw.cut_row(cell, tech.LICON, tech.snap(y), low_x, high_x, tech.LICON_SIZE, licon_space)
+        draw.cut_row(cell, tech.MCON, tech.snap(y), low_x, high_x, tech.MCON_SIZE, mcon_space)
     for x in (middle.left, middle.right):
-        draw.cut_column(cell, tech.LICON, tech.snap(x), low_y, high_y, tech.LICON_SIZE, tech.LICON_SPACE)
-        draw.cut_column(cell, tech.MCON, tech.snap(x), low_y, high_y, tech.MCON_SIZE, tech.MCON_SPACE)
+        draw.cut_column(cell, tech.LICON, tech.snap(x), low_y, high_y, tech.LICON_SIZE, licon_space)
+        draw.cut_column(cell, tech.MCON, tech.snap(x), low_y, high_y, tech.MCON_SIZE, mcon_space)
 
     top = db.DBox(inner.left, middle.top - MET1_WIDTH / 2, inner.right, middle.top + MET1_WIDTH / 2)
     cell.set_property("kind", kind)

@@ -19,6 +19,8 @@ JUMPER2_END = round(tech.VIA2_SIZE / 2 + tech.MET2_VIA2_END, 3)
 PAD4 = round(tech.VIA3_SIZE / 2 + tech.MET4_VIA3_ENCLOSURE, 3)
 LAND = round(TRACK / 2 + SPACE + PAD4, 3)   # first bus to the via that ends a track
 COVER_INSET = round(tech.CAPM_VIA3_ENCLOSURE - tech.MET4_VIA3_ENCLOSURE, 3)
+DROP_PAD = 1.2        # met4 pad under a drop; the router may grow it toward the next drop
+DROP_PITCH = round(DROP_PAD + tech.MET4_SPACE, 3)
 
 
 @dataclass(frozen=True)
@@ -166,7 +168,7 @@ def _shape(w, l, counts, buses, pitch, rows=None):
     return best[1], best[2]
 
 
-def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE):
+def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="split", drops=None):
     """Common-centroid cap_mim_m3_1 units of equal size in a full ring of dummy units.
 
     groups: (name, top, bottom, count) or CapacitorGroup. dummy: (top net, bottom net) of every
@@ -174,10 +176,18 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE):
     met3 for the bottom plate, running the whole height of the array to a bus of its net: met4
     above the array for top plates, met3 below it for bottom plates. rows fixes the core's row count,
     and space sets the gap between neighbouring tracks and buses, which couple groups to each other.
+    buses="below" puts the met4 buses below the array as well, between it and the met3 buses, and
+    each track then runs only from its unit down, so every plate leaves the array on one side. Each
+    bus then drops, under a column of units where no track runs, to a met4 pad below all buses; drops
+    lists the nets left to right (default: top nets, then bottom nets), and the pads are the terminals.
     """
     groups = check_inputs(name, w, l, groups, dummy)
     if rows is not None and (not isinstance(rows, int) or isinstance(rows, bool) or rows < 1):
         raise SizeError(f"{name}: rows = {rows!r} is not a positive whole number")
+    if buses not in ("split", "below"):
+        raise SizeError(f"{name}: buses = {buses!r} is not 'split' or 'below'")
+    if drops is not None and buses != "below":
+        raise SizeError(f"{name}: drops are drawn only with buses = 'below'")
     if (not isinstance(space, (int, float)) or isinstance(space, bool) or not tech.on_grid(space)
             or space < SPACE - 1e-9):
         raise SizeError(f"{name}: space = {space!r} is not a size on the {tech.GRID} um grid of at least {SPACE} um")
@@ -187,19 +197,27 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE):
     bottom_nets = list(dict.fromkeys([group.bottom for group in groups] + [dummy[1]]))
     core_rows, core_cols = _shape(w, l, counts, max(len(top_nets), len(bottom_nets)), pitch, rows)
 
-    channel = Channel(core_rows + 1, pitch)
-    dummy_track = core_rows
+    full = Channel(core_rows + 1, pitch)
     row_pitch = _row_pitch(l)
-    column_pitch = _ceil(w + channel.width)
+    column_pitch = _ceil(w + full.width)
     core = place(counts, core_rows, core_cols, column_pitch, row_pitch)
     all_rows, all_cols = core_rows + 2, core_cols + 2
+    # With every bus below, the two dummy columns need one track of each plate, so their channels are
+    # narrow; the core keeps its pitch, and so its centroid.
+    ends = (0, all_cols - 1) if buses == "below" else ()
+    channels = [Channel(1, pitch) if column in ends else full for column in range(all_cols)]
+    dummy_tracks = [0 if column in ends else core_rows for column in range(all_cols)]
+    column_x = [0.0]
+    for channel in channels[:-1]:
+        column_x.append(round(column_x[-1] + _ceil(w + channel.width), 3))
     cell = layout.create_cell(name)
 
     # UNITS
     devices, tracks, used = [], {}, [0] * len(groups)
     for row in range(all_rows):
         for column in range(all_cols):
-            x0, y0 = column * column_pitch, row * row_pitch
+            x0, y0 = column_x[column], row * row_pitch
+            channel, dummy_track = channels[column], dummy_tracks[column]
             x1, y1 = round(x0 + w, 3), round(y0 + l, 3)
             index = core.get((row - 1, column - 1))
             if index is None:
@@ -240,32 +258,88 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE):
 
     # TRACKS AND BUSES
     top_edge = (all_rows - 1) * row_pitch + l
-    top_bus = {net: tech.snap(top_edge + KEEP + TRACK / 2 + index * pitch) for index, net in enumerate(top_nets)}
-    bottom_bus = {net: tech.snap(-KEEP - TRACK / 2 - index * pitch) for index, net in enumerate(bottom_nets)}
-    top_land, bottom_land = round(min(top_bus.values()) - LAND, 3), round(max(bottom_bus.values()) + LAND, 3)
+    if buses == "split":
+        top_bus = {net: tech.snap(top_edge + KEEP + TRACK / 2 + index * pitch) for index, net in enumerate(top_nets)}
+        bottom_bus = {net: tech.snap(-KEEP - TRACK / 2 - index * pitch) for index, net in enumerate(bottom_nets)}
+        top_land = round(min(top_bus.values()) - LAND, 3)
+    else:
+        # The met4 buses lie nearest the array. A met4 bus drops on met3 across the met4 buses below it
+        # and turns to met4 at turn, a met4 space below them, before it crosses the met3 buses.
+        # The met3 of a drop ends a jumper's end above its bus, so the first bus sits that much lower.
+        top_bus = {net: tech.snap(-KEEP - JUMPER3_END - index * pitch) for index, net in enumerate(top_nets)}
+        turn = tech.snap(min(top_bus.values()) - TRACK / 2 - tech.MET4_SPACE - PAD4)
+        first = turn - JUMPER3_END - tech.MET3_SPACE - TRACK / 2
+        bottom_bus = {net: tech.snap(first - index * pitch) for index, net in enumerate(bottom_nets)}
+        top_land = round(max(top_bus.values()) + LAND, 3)
+    bottom_land = round(max(bottom_bus.values()) + LAND, 3)
     for (column, track), (top, bottom) in sorted(tracks.items()):
-        x1 = column * column_pitch + w
+        x1 = column_x[column] + w
+        channel, dummy_track = channels[column], dummy_tracks[column]
+        # A dummy track serves every dummy of its column; a unit's track starts at the unit's middle.
+        rows_here = [row for row in range(all_rows) if (row - 1 if core.get((row - 1, column - 1)) is not None else dummy_track) == track]
+        middle = tech.snap(max(rows_here) * row_pitch + l / 2) if buses == "below" else None
         x = round(x1 + channel.top[track], 3)
-        draw.box(cell, tech.MET4, x - TRACK / 2, -ENCLOSURE, x + TRACK / 2, top_land + PAD4)
-        draw.box(cell, tech.MET3, x - JUMPER3 / 2, top_land - JUMPER3_END, x + JUMPER3 / 2,
-                 max(top_bus.values()) + JUMPER3_END)
+        if buses == "split":
+            draw.box(cell, tech.MET4, x - TRACK / 2, -ENCLOSURE, x + TRACK / 2, top_land + PAD4)
+            draw.box(cell, tech.MET3, x - JUMPER3 / 2, top_land - JUMPER3_END, x + JUMPER3 / 2,
+                     max(top_bus.values()) + JUMPER3_END)
+        else:
+            draw.box(cell, tech.MET4, x - TRACK / 2, top_land - PAD4, x + TRACK / 2, middle + PAD4)
+            draw.box(cell, tech.MET3, x - JUMPER3 / 2, min(top_bus.values()) - JUMPER3_END, x + JUMPER3 / 2,
+                     top_land + JUMPER3_END)
         for y in (top_land, top_bus[top]):
             draw.centred(cell, tech.VIA3, x, y, tech.VIA3_SIZE, tech.VIA3_SIZE)
 
         x = round(x1 + channel.bottom[track], 3)
-        draw.box(cell, tech.MET3, x - TRACK / 2, bottom_land - TRACK / 2, x + TRACK / 2, top_edge + ENCLOSURE)
+        high = top_edge + ENCLOSURE if buses == "split" else middle + TRACK / 2
+        draw.box(cell, tech.MET3, x - TRACK / 2, bottom_land - TRACK / 2, x + TRACK / 2, high)
         draw.box(cell, tech.MET2, x - JUMPER2 / 2, min(bottom_bus.values()) - JUMPER2_END, x + JUMPER2 / 2,
                  bottom_land + JUMPER2_END)
         for y in (bottom_land, bottom_bus[bottom]):
             draw.centred(cell, tech.VIA2, x, y, tech.VIA2_SIZE, tech.VIA2_SIZE)
 
-    left, right = -ENCLOSURE, round((all_cols - 1) * column_pitch + w + channel.end, 3)
+    left, right = -ENCLOSURE, round(column_x[-1] + w + channels[-1].end, 3)
     terminals = []
-    for spec, buses in ((tech.MET4, top_bus), (tech.MET3, bottom_bus)):
-        for net, y in buses.items():
+    for spec, layer_buses in ((tech.MET4, top_bus), (tech.MET3, bottom_bus)):
+        for net, y in layer_buses.items():
             drawn = draw.box(cell, spec, left, y - TRACK / 2, right, y + TRACK / 2)
             draw.label(cell, spec, net, tech.snap(left + 0.5), y)
-            terminals.append(Terminal(net, spec, drawn, drawn))
+            if buses == "split":
+                terminals.append(Terminal(net, spec, drawn, drawn))
+
+    # DROPS
+    if buses == "below":
+        order = list(drops) if drops is not None else top_nets + bottom_nets
+        if sorted(order) != sorted(top_nets + bottom_nets):
+            raise SizeError(f"{name}: drops = {order!r} is not every bus net once")
+        # Pad centres under the units, clear of the channels' tracks and risers.
+        spots = [round(column_x[column] + DROP_PAD / 2 + index * DROP_PITCH, 3) for column in range(all_cols)
+                 for index in range(int((w - DROP_PAD) // DROP_PITCH) + 1)]
+        if len(spots) < len(order):
+            raise SizeError(f"{name}: {len(order)} drops need more room under the units than {len(spots)} places")
+        chosen = [spots[round(index * (len(spots) - 1) / max(len(order) - 1, 1))] for index in range(len(order))]
+        pad_y = tech.snap(min(bottom_bus.values()) - TRACK / 2 - tech.MET4_SPACE - max(PAD4, tech.STUB_WIDTH / 2))
+        # Below the buses no met4 is drawn but the drops, so a pad may grow to a met4 space short of the
+        # midpoint to its neighbour, where the router finds a free slot.
+        bounds = [left] + [(a + b) / 2 for a, b in zip(chosen, chosen[1:])] + [right]
+        for index, (net, x) in enumerate(zip(order, chosen)):
+            if net in top_bus:
+                y = top_bus[net]
+                draw.box(cell, tech.MET3, x - JUMPER3 / 2, turn - JUMPER3_END, x + JUMPER3 / 2, y + JUMPER3_END)
+                for via in (y, turn):
+                    draw.centred(cell, tech.VIA3, x, via, tech.VIA3_SIZE, tech.VIA3_SIZE)
+                high = turn + PAD4
+            else:
+                y = bottom_bus[net]
+                draw.centred(cell, tech.VIA3, x, y, tech.VIA3_SIZE, tech.VIA3_SIZE)
+                high = y + PAD4
+            draw.box(cell, tech.MET4, x - PAD4, pad_y - PAD4, x + PAD4, high)
+            half = max(PAD4, tech.STUB_WIDTH / 2)   # a router stub as wide as the pad is tall ends flush with it
+            drawn = draw.box(cell, tech.MET4, x - DROP_PAD / 2, pad_y - half, x + DROP_PAD / 2, pad_y + half)
+            low = bounds[index] + (tech.MET4_SPACE / 2 if index else 0)
+            high = bounds[index + 1] - (tech.MET4_SPACE / 2 if index + 1 < len(order) else 0)
+            reach = db.DBox(tech.snap(low), drawn.bottom, tech.snap(high), drawn.top)
+            terminals.append(Terminal(net, tech.MET4, drawn, reach, down=True))
 
     cell.set_property("rows", all_rows)
     cell.set_property("columns", all_cols)

@@ -53,6 +53,27 @@ Every unit, dummies included, is wired alike:
 | bottom plate of each group | met3 bus | below the array |
 | dummy top and bottom | met4 and met3 bus | with the others |
 
+### Buses below (`buses = "below"`)
+
+The integrator uses a second arrangement, in which every plate leaves the array on its lower side:
+
+- The met4 buses of the top plates lie just below the array and the met3 buses of the bottom plates
+  below them. Each unit's tracks run only from the unit down to the buses, not the full height.
+- Each bus drops under a column of units, where no track runs: a met4 bus on met3 across the met4
+  buses below it and then on met4, a met3 bus on met4 at once. Every drop ends in a met4 pad below
+  all buses, and the pads are the terminals, left to right in the order that `drops` gives. The
+  router may grow a pad towards its neighbours, up to a met4 space short of the midpoint.
+- The two dummy columns carry only the dummy tracks, so their channels are one track of each plate
+  wide. The core columns keep their pitch, and the core its centroid.
+
+Tracks of units in different rows now differ in length, so the units are no longer wired alike in
+metal; each still has the same vias. No column of other wiring need pass beside the array, which
+took 17 um of the integrator's width in the first arrangement.
+
+| Terminal | Layer | Place |
+|---|---|---|
+| every bus, top and bottom plates and dummies | met4 pad, dropping | below the array |
+
 Dummies sit between two nets of their own, because LVS drops a device whose plates are shorted and
 would then not see the dummies at all. Between two nets the dummies merge into one device that LVS
 compares by area. A dummy net must not be a plate of any group.

@@ -5,7 +5,7 @@ The integrator is the fully differential, stray-insensitive SC integrator of the
 pre-charge (PC) paths. fc_ota is the main OTA, with its common-mode sense ports tied to the outputs.
 Each side has its own aux_ota as a unity-gain buffer of that side's output, biased from fc_ota's
 iaux1 or iaux2. Cs is one 288 fF MIM unit and Cint two, so Cs/Cint is 0.5 as in the paper's Section III.
-CA is five units.
+CA is six units.
 
 ## Operation
 
@@ -32,7 +32,10 @@ place they would settle at 2 vcmi - vcmo = 1.3 V.
 Every switched node stays between 0.85 and 1.35 V (inputs and outputs at 1.1 V +- 0.25 V, summing
 nodes at vcmi = 1.2 V, which dipped to 1.16 V at the start of p2 in a schematic probe at tt), so every switch is a low-threshold transmission gate: nfet_01v8_lvt at
 L = 0.15 um gated by the phase and pfet_01v8_lvt at L = 0.35 um gated by its complement. None needs
-a standard NMOS switch, which is for nodes below 0.6 V. Each half has a dummy finger at each end.
+a standard NMOS switch, which is for nodes below 0.6 V. The switches have no end dummies
+(`end_dummies = false`). In a schematic trial at tt of the first layout's sizes, with half its
+extracted wiring capacitance added as capacitors to vssa and run outside the repository, leaving them
+out took the error from 3.41 to 2.58 %.
 
 | Switch | Nodes (p side) | Phase | NMOS / PMOS W (um) | Capacitor | Node voltage (V) | Purpose |
 |---|---|---|---|---|---|---|
@@ -42,63 +45,110 @@ a standard NMOS switch, which is for nodes below 0.6 V. Each half has a dummy fi
 | S4 | csbp, sump | p2 | 8 / 24 | Cs | about 1.15 to 1.25 | joins Cs to the summing node |
 | S5 | sump, vcmi | rst | 24 / 48 | Cint | 1.2 | reset |
 | S6 | outp, vcmo | rst | 24 / 48 | Cint | 0.85 to 1.35 | reset |
-| S7 | auxp, caop | p1 | 40 / 88 | CA | 0.85 to 1.35 | copies the output onto CA |
-| S8 | inn, caip | p1 | 40 / 88 | CA | 0.85 to 1.35 | samples the opposite input onto CA |
-| S9 | caop, outp | p2sca | 56 / 88 | CA | 0.85 to 1.35 | CA pushes the output |
-| S10 | caip, vcmo | p2sca | 64 / 88 | CA | 0.85 to 1.35 | steps CA to vcmo |
+| S7 | auxp, caop | p1 | 56 / 136 | CA | 0.85 to 1.35 | copies the output onto CA |
+| S8 | inn, caip | p1 | 56 / 136 | CA | 0.85 to 1.35 | samples the opposite input onto CA |
+| S9 | caop, outp | p2sca | 80 / 128 | CA | 0.85 to 1.35 | CA pushes the output |
+| S10 | caip, vcmo | p2sca | 88 / 128 | CA | 0.85 to 1.35 | steps CA to vcmo |
 | S11 | auxp, loadp | p2pc | 24 / 48 | load | 0.85 to 1.35 | pre-charges the load |
 | S12 | outp, loadp | p2 | 24 / 48 | load | 0.85 to 1.35 | joins the load to the output |
 
-The n side mirrors the p side. The sizes come from a schematic exploration of on-resistance (ss,
--40 C, 0.8 to 1.4 V, run outside the repository) and of the step response. In that exploration the
-time constants were 0.145 ns (S1 to S4 with Cs), 0.136 ns (S5, S6), 0.195 ns (S7, S8 with CA), about
-0.19 ns (S9, S10) and 0.141 ns (S11, S12 with 600 fF), all under the plan's 0.2 ns. The committed
-measurement of the switch primitive is switch_ron (doc/switches.md). S10's NMOS is wider than its PMOS
-needs, because its channel charge offsets the PMOS's at the end of p2sca.
+The n side mirrors the p side. Estimated time constants at ss and -40 C, with the capacitor at the
+high-capacitance corner (a unit of 325.2 fF, doc/mim_array.md) and the 600 fF load:
+
+| Switch | Worst on-resistance over 0.85 to 1.35 V | Own capacitance | Time constant |
+|---|---|---|---|
+| S1 to S4 | 502 ohm at 1.00 V | 48 fF | 0.187 ns |
+| S5, S6 | 235 ohm at 1.05 V | 107 fF | 0.178 ns |
+| S7, S8 | 84 ohm at 1.05 V | 286 fF | 0.189 ns |
+| S9 | 86 ohm at 1.05 V | 310 fF | 0.195 ns |
+| S10 | 85 ohm at 1.05 V | 322 fF | 0.194 ns |
+| S11, S12 | 235 ohm at 1.05 V | 107 fF | 0.167 ns |
+
+The on-resistance comes from per-um conductances of the two devices at ss and -40 C, read from a
+schematic sweep of the node voltage in 50 mV steps that was run outside the repository, as in the
+method of doc/switches.md. The own capacitance is scaled by total width from the 143 fF of the
+extracted 32/64 um gate in doc/switches.md, 1.49 fF/um. These are estimates, not a committed bench;
+switch_ron measures only the test cell. S10's NMOS is wider than its PMOS needs, because its channel
+charge offsets the PMOS's at the end of p2sca.
 
 ## Layout
 
-The integrator is one routed cell. The main OTA's six ringed rows keep their order. The NMOS halves of
-the switches sit in its p-tap rows and the PMOS halves in its n-tap rows, the p side to the left and the
-n side to the right in mirror order. The auxiliary OTAs sit beside its bias rows. The MIM array is a
-row of its own on top, with its met4 top-plate buses rising to the channel above and its met3
-bottom-plate buses dropping on met4 to the channel below. No met3 column crosses the array. Its dummy
-units sit between vdda and vssa.
+The integrator is one routed cell, 120.97 x 230.09 um (27835 um2, the area row's figure in the
+signoff run below). The main OTA's six ringed rows keep their order. The NMOS halves of the switches
+sit in its p-tap rows and the PMOS halves in its n-tap rows, the p side to the left and the n side
+to the right in mirror order. The auxiliary OTAs sit beside its bias rows.
 
-`signoff run signoff/sc_integrator.toml --only drc,lvs,pex -j 3` passes drc (the KLayout deck and
-Magic), lvs (the schematic lists fc_ota and aux_ota as subcircuits) and pex. The cell is 143.2 x
-220.2 um, 31531 um2, over the 30000 um2 row. The array alone is 126.0 x 89.4 um for 16 units and 20
-dummies, and the columns that must pass beside it add 17 um to the width.
+The MIM array is the top row, drawn with `buses = "below"` (doc/mim_array.md): every plate's bus
+lies below the array and drops to a met4 pad, p-side nets left of the dummy nets and n-side nets
+right of them in mirror order, so no wiring passes beside or above the array. Its row has no ring,
+because nothing of it lies in the substrate; a ring's met3 stub beside the top dummies broke the
+capm spacing rules. Its core is five units high and four wide, 18 units and 2 more dummies, in a
+ring of 22 dummies. The dummies sit between vdda and vssa.
+
+The n-tap rings have a contact every 4 um instead of at the least pitch. Each contact is a node of
+the n-well's resistance network, and after the signoff command reduces that network the nodes
+become a dense mesh: at the least pitch the extracted cell held 27349 resistors on vdda, at 4 um
+3135. The rings are still closed and contacted on every side (`make rings`).
+
+Extracted wiring capacitance of the sensitive nodes, p side, summed over every capacitor that
+touches the net (`signoff extract signoff/sc_integrator.toml sc_integrator` of the first layout and
+of this one):
+
+| Net | First layout | This layout |
+|---|---|---|
+| sump | 184 fF | 146 fF |
+| csbp | 135 fF | 94 fF |
+| caop | 318 fF | 277 fF |
+| caip | 304 fF | 303 fF |
+| outp | 254 fF | 266 fF |
+
+The first layout had the top-plate buses above the array, CA of five units and end dummies on every
+switch. The largest couplings into sump are now outp (29.7 fF), csbp (27.0 fF) and caop (14.0 fF,
+30.1 fF before), and 11.6 fF between the two summing nodes.
+
+`signoff run signoff/sc_integrator.toml` passes drc (the KLayout deck and Magic), lvs (the schematic
+lists fc_ota and aux_ota as subcircuits) and pex for the cell.
 
 ## Figures
 
 integrator_step (benches/integrator_step.sp) is described in the plan, with one change: the load's
 error is taken against the output's step, not the load's own change. The load is reset to vcmo before
-t0, so after a step opposite to the first its own change is zero and the ratio has no value. Its schematic runs use the
-built netlists with every junction area and the kit's models at each corner, through a deck made of
-the bench, benches/common.sp and the three netlists (one ngspice thread each).
+t0, so after a step opposite to the first its own change is zero and the ratio has no value.
 
-| Corner | Temp (C) | settling_error_pct | settling_error_off_pct | assist_ratio | current_ua |
-|---|---|---|---|---|---|
-| tt | -40 | 0.45 | 19.85 | 9.43 | 530.8 |
-| tt | 27 | 0.52 | 25.97 | 11.46 | 529.9 |
-| tt | 125 | 1.10 | 34.66 | 15.25 | 530.2 |
-| ss | -40 | 0.76 | 22.11 | 7.19 | 526.4 |
-| ss | 27 | 1.17 | 29.57 | 8.35 | 526.1 |
-| ss | 125 | 2.07 | 39.42 | 10.23 | 526.9 |
-| ff | -40 | 0.36 | 19.05 | 10.04 | 536.4 |
-| ff | 27 | 0.42 | 24.38 | 12.36 | 535.0 |
-| ff | 125 | 0.70 | 31.88 | 18.63 | 534.7 |
+The figures below are from FIGURES_RUN, on the extracted netlist, one ngspice thread a run:
 
-The schematic runs took 111 to 198 s each, three at a time on this machine.
+FIGURES_TABLE
 
-The error row is missed on the schematic at tt and 125 C, ss and 27 C, and ss and 125 C. In an
-exploration with ideal capacitors and no layout junctions the same sizes and timing gave 0.40 % at
-worst, so the junctions and end dummies of the drawn switches cost most of the margin.
+WORST_TEXT
 
-On the extracted netlist at tt and 27 C (the bench added to a copy of the configuration and run with
-`signoff sim signoff/sc_integrator.toml integrator_step --corner tt --at temp=27 -j 1`), the error is
-4.45 % with the paths on and 43.3 % with them off, the assist ratio 6.53 and the current 526.9 uA. The
-wiring therefore costs far more than the devices, and the run took 1306 s on one core against the
-plan's 90 s. The extracted cell has 29662 resistors, 24349 of them on vdda. The bench is
-therefore not listed in the configuration, and the integrator rows stay in signoff/pending.
+### Bench accuracy
+
+The bench takes steps of 0.1 ns that may grow to 0.5 ns, with reltol 1e-4 and a breakpoint at
+t0 + 10 ns. In single transients of the measured positive step at tt and 27 C, run outside the
+repository, the error at t0 + 10 ns was 1.172 % with these settings and 1.169 % with 10 ps steps
+at the default reltol on the schematic, and -0.108 against -0.130 % (20 ps steps, reltol 1e-4) and
+-0.135 % (10 ps steps, default reltol) on the extracted netlist. The breakpoint matters: without it
+the first-order stand-in of tests/test_integrator_step.py read 16.96 % against its 18.25 % by hand,
+because the first time point after t0 + 10 ns came up to 0.5 ns late; with it, 18.17 %.
+
+### What holds the error at 125 C
+
+In transients of the positive step at ss and at ff, 125 C, the differential error at t0 + 10 ns is
+about 1.3 % and then falls slowly (ff, 125 C: -0.51 % at t0 + 20 ns, -0.25 % at t0 + 40 ns). The
+output common mode is then still 34 mV (ff) and 22 mV (ss) above its final value and settles with
+the common-mode loop. The common mode is kicked at the end of p1, when S7 and S8 open (both outputs
+rise by about 90 mV), and at the end of p2sca, when S9 and S10 open (about 110 mV). Their PMOS
+halves dominate the channel charge at these node voltages. The same charge also carries about a
+third of the differential step at the end of p2sca, which CA is sized with. A half-size
+compensating device on each output, tried on the extracted netlist, removed that charge and left
+the SCA path 23 % short at tt, so CA would have to grow again. Raising the main OTA's tail to eight
+fingers and its fixed sources to six, tried the same way, made ss and 125 C worse (2.4 % for the
+positive step). Both trials were run outside the repository and neither design was kept.
+
+### Faults and cases
+
+- no_assist_path (tests/faults/no_assist_path.patch) removes S7 to S11 and CA from the generator and
+  keeps the p2sca and p2pc ports on two small gates that join nothing else. FAULT_TEXT
+- The crossed pre-charge case (tests/cases/crossed_precharge.patch) on the schematic at tt gives
+  2.6 % against 22.1 % with both paths off: the SCA path still carries the output, so the crossed
+  case is not worse than no assistance. It stays a listed miss in tests/test_sc_integrator.py.

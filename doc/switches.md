@@ -6,7 +6,7 @@ The integrator uses two kinds of switch. Nodes that stay below 0.6 V get a singl
 
 `motcap.primitives.switch` draws both kinds with the mosfet primitive.
 
-- `switch()` is one pass device of several fingers between two nodes. The fingers alternate their ends, and a dummy finger at each end of the row takes the net beside it, with its gate on the body so that it stays off.
+- `switch()` is one pass device of several fingers between two nodes. The fingers alternate their ends, and a dummy finger at each end of the row takes the net beside it, with its gate on the body so that it stays off. With `dummies=False` the dummies are left out; the integrator does so, because each dummy adds a diffusion and a gate overlap to the node beside it.
 - `transmission_gate()` returns the NMOS part (gate clk, body vssa) and the PMOS part (gate clkb, body vdda) as two Drawn objects. The NMOS part goes in a p-tap row and the PMOS part in an n-tap row, and the router joins their a and b.
 
 With an even finger count both ends of a row are on a, so a carries both end diffusions and both dummies. The capacitance below is that of a, the heavier side. The integrator should put a on the node that tolerates more capacitance.
