@@ -30,7 +30,9 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
        The mosfet primitive draws nfet_01v8_lvt and pfet_01v8_lvt.
      - switch_ron on the extracted switch_tg cell at ss, -40 C: a 16/32 um low-threshold gate is
        440 ohm at worst (0.163 ns with 288 fF, 0.30 ns with 600 fF), a 32/64 um gate 236 ohm (0.176 ns
-       with 600 fF); doc/switches.md. integrator_step with the sized switches not signed off yet
+       with 600 fF); doc/switches.md. The integrator's switches are estimated at 0.167 to 0.195 ns
+       with their capacitors at the high-capacitance corner (doc/sc_integrator.md); integrator_step
+       meets its rows at seven of nine points on the extracted netlist
      - open
    * - 2
      - A buffer with a standard PMOS mirror works only from about 0.95 to 1.10 V at ss and -40 C.
@@ -46,8 +48,9 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - A reset port in the integrator, asserted by every bench; current_ua is a mean over a clock period.
      - integrator_step asserts rst through the operating point and the first p1, and takes current_ua
        over the 40 ns before t0 (tests/test_integrator_step.py, currents differing in each period).
-       Run on the schematic only (doc/sc_integrator.md)
-     - open
+       supply_current met at nine points after extraction, 531.8 uA worst (ff, 125 C), in the CI run
+       of doc/sc_integrator.md
+     - closed
    * - 4
      - A wildcard pending row stays valid while any row under it fails.
      - medium
@@ -62,9 +65,10 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
        for 1 % in 10 ns, and in its model the assist ratio is the inverse of the error that the SCA
        path leaves. The second is caught since the loop figures come from the
        closed loop (case 17): the halved pair gives 112.7 MHz at ss and 125 C against 120 MHz.
-     - faults check of signoff run; no_assist_path not built yet; motcap study conductance. On the
-       schematic the assist ratio is 7.19 or more at the points run (doc/sc_integrator.md)
-     - open
+     - faults check of signoff run: no_assist_path caught by assist_ratio, 0.996 (tt, 125 C);
+       motcap study conductance. After extraction the assist ratio is 11.49 or more at nine points
+       (doc/sc_integrator.md)
+     - closed
    * - 6
      - A fault patch written against a design file stops applying after a re-size.
      - medium
@@ -75,9 +79,9 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - A step bench that starts from zero cannot tell a crossed PC wiring from a missing one.
      - medium
      - The step bench integrates one step before the measured one.
-     - tests/cases/crossed_precharge.patch in tests/test_sc_integrator.py at tt: the crossed case gives
-       4.1 % against 0.52 % with correct wiring, but 26.0 % with both paths off, because the SCA path
-       still works; the test is a listed miss
+     - tests/cases/crossed_precharge.patch in tests/test_sc_integrator.py on the schematic at tt:
+       the crossed case gives 3.0 % against 24.1 % with both paths off, because the SCA path still
+       works; the test is a listed miss
      - open
    * - 8
      - 570 uS at the input pair gives only 112 MHz into 750 fF, since the fold node loses signal current.
@@ -90,8 +94,9 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - 470 uA for the main OTA and 90 uA for each auxiliary OTA make exactly 650 uA.
      - medium
      - Main OTA budget 440 uA, checked in ota_ac at the integrator's bias by the main_ota_current row.
-     - ota_ac, 352.9 uA worst (ff, -40 C); integrator_step on the schematic, 536.4 uA at ff, -40 C
-     - open
+     - ota_ac, 352.9 uA worst (ff, -40 C); integrator_step after extraction, 531.8 uA worst (ff,
+       125 C) against 650 uA
+     - closed
    * - 10
      - The CMFB loop closes inside the cell, so no bench can break it.
      - medium
@@ -118,8 +123,8 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - high
      - The auxiliary OTA must hold its rows over 0.85 to 1.35 V, and the step bench must report steps
        of both signs after the first. Carried in the aux_ota and settling_error rows of signoff/pending.
-     - aux_dc over 0.85 to 1.35 V at nine points (row 2); integrator_step reports both signs, run on
-       the schematic only
+     - aux_dc over 0.85 to 1.35 V at nine points (row 2); integrator_step reports both signs after
+       extraction, and settling_error is still missed at ss and ff, 125 C (1.49 and 1.36 %)
      - open
    * - 14
      - The common-mode loop is checked only with 600 fF, but during the sampling phase each output
@@ -139,7 +144,8 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - The step bench must take the largest error from t0 + 10 ns to the end of p2 on both outputs
        and loads, with the load on the main OTA before t0 + 10 ns. Carried in the settling_error row.
      - integrator_step; tests/test_integrator_step.py checks an overshoot crossing at t0 + 10 ns, a
-       load that joins late and a first-order step by hand. Not signed off on the extracted netlist
+       load that joins late and a first-order step by hand, which also holds the time point at
+       t0 + 10 ns. Run at nine points after extraction; the row is missed at ss and ff, 125 C
      - open
    * - 16
      - With one ibias port shared by three OTAs, the main OTA can be signed off fast at the full

@@ -9,6 +9,7 @@ import pytest
 from motcap import tech
 from motcap.primitives.mim_array import CapacitorGroup, mim_array
 from motcap.primitives.mosfet import SizeError
+from conftest import upper_metal_nets
 
 UNIT = 11.835
 DUMMY = ("dtop", "dbot")
@@ -292,16 +293,7 @@ def test_below_every_bus_drops_to_one_pad_in_the_order_given(layout):
 
 def test_below_units_reach_their_pads(layout):
     drawn = build(layout, INTEGRATOR, buses="below", drops=BELOW_ORDER)
-    layout = drawn.cell.layout()
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, drawn.cell, []))
-    layer = {spec: l2n.make_polygon_layer(layout.layer(*spec), str(spec))
-             for spec in (tech.MET2, tech.VIA2, tech.MET3, tech.VIA3, tech.MET4, tech.CAPM)}
-    for spec in layer:
-        l2n.connect(layer[spec])
-    for low, via, high in ((tech.MET2, tech.VIA2, tech.MET3), (tech.MET3, tech.VIA3, tech.MET4)):
-        l2n.connect(layer[low], layer[via])
-        l2n.connect(layer[via], layer[high])
-    l2n.extract_netlist()
+    l2n, layer = upper_metal_nets(drawn.cell)
     net_of = {terminal.net: l2n.probe_net(layer[tech.MET4], terminal.drawn.center()) for terminal in drawn.terminals}
     assert len({id(net) for net in net_of.values()}) == len(net_of)
     for device in drawn.devices:

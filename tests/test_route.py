@@ -2,6 +2,7 @@ import klayout.db as db
 
 from motcap import route, tech
 from motcap.primitives.mosfet import mosfet
+from conftest import upper_metal_nets
 
 
 def via2_count(source):
@@ -45,15 +46,7 @@ def test_a_met4_pad_that_drops_reaches_its_track():
     layout = db.Layout()
     layout.dbu = tech.DBU
     top, array = dropped_array(layout)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top.cell, []))
-    layer = {spec: l2n.make_polygon_layer(layout.layer(*spec), str(spec))
-             for spec in (tech.MET2, tech.VIA2, tech.MET3, tech.VIA3, tech.MET4)}
-    for spec in layer:
-        l2n.connect(layer[spec])
-    for low, via, high in ((tech.MET2, tech.VIA2, tech.MET3), (tech.MET3, tech.VIA3, tech.MET4)):
-        l2n.connect(layer[low], layer[via])
-        l2n.connect(layer[via], layer[high])
-    l2n.extract_netlist()
+    l2n, layer = upper_metal_nets(top.cell)
     # The label of each port sits on its met2 track, and the array labels each bus; both are one net.
     def labels(spec):
         found = {}

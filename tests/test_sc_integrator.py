@@ -86,7 +86,7 @@ def test_garbled_switch_size_fails(tmp_path, value):
 
 # CROSSED PRE-CHARGE
 @pytest.mark.xfail(strict=False, reason="listed miss: with the PC outputs crossed the SCA path still carries the "
-                   "output, so at tt the error is 2.6 % against 22.1 % with both paths off")
+                   "output, so at tt the error is 3.0 % against 24.1 % with both paths off")
 def test_crossed_precharge_is_worse_than_no_assistance(tmp_path):
     """The case in tests/cases/crossed_precharge.patch, on the schematic at tt: about 30 s."""
     copy = tmp_path / "copy"

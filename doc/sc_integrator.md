@@ -115,11 +115,30 @@ integrator_step (benches/integrator_step.sp) is described in the plan, with one 
 error is taken against the output's step, not the load's own change. The load is reset to vcmo before
 t0, so after a step opposite to the first its own change is zero and the ratio has no value.
 
-The figures below are from FIGURES_RUN, on the extracted netlist, one ngspice thread a run:
+The figures below are from the CI run of commit cb95b51 (`signoff run signoff/sc_integrator.toml` on a clean clone with an empty HOME, 8 cores, 1609 s in all; spec 261 s, faults 1190 s), on the extracted netlist, one ngspice thread a run:
 
-FIGURES_TABLE
+| Corner | Temp (C) | settling_error_pct | settling_error_off_pct | assist_ratio | current_ua |
+|---|---|---|---|---|---|
+| tt | -40 | 0.38 | 33.90 | 26.00 | 527.7 |
+| tt | 27 | 0.29 | 41.88 | 41.17 | 527.5 |
+| tt | 125 | 0.96 | 53.19 | 46.17 | 529.5 |
+| ss | -40 | 0.98 | 34.28 | 11.49 | 524.5 |
+| ss | 27 | 0.95 | 42.45 | 14.57 | 525.1 |
+| ss | 125 | 1.49 | 53.88 | 17.78 | 526.7 |
+| ff | -40 | 0.37 | 34.11 | 23.49 | 530.8 |
+| ff | 27 | 0.35 | 41.88 | 31.11 | 530.7 |
+| ff | 125 | 1.36 | 52.73 | 28.85 | 531.8 |
 
-WORST_TEXT
+The settling_error row (at most 1 %) is missed at ss and 125 C (1.49 %) and ff and 125 C (1.36 %),
+and met at the other seven points; it stays in signoff/pending. assist_ratio (at least 3) is met
+with 11.49 at worst (ss, -40 C), and supply_current (at most 650 uA) with 531.8 uA at worst (ff,
+125 C). The first layout gave 4.45 % at tt and 27 C.
+
+One integrator_step run on the extracted netlist (four transients) took 84 s of ngspice on one core
+with the machine otherwise idle (`signoff sim signoff/sc_integrator.toml integrator_step --corner tt
+--at temp=27 -j 1`, 97 s with the extraction), and 97 to 120 s a run in the CI run above, eight at a
+time beside the other benches. The same transient took from 19 to 35 s on this machine at different
+hours, so the 90 s of the plan holds only on an unloaded machine.
 
 ### Bench accuracy
 
@@ -133,7 +152,8 @@ because the first time point after t0 + 10 ns came up to 0.5 ns late; with it, 1
 
 ### What holds the error at 125 C
 
-In transients of the positive step at ss and at ff, 125 C, the differential error at t0 + 10 ns is
+In transients of the positive step at ss and at ff, 125 C, run outside the repository on the
+extracted netlist before the n-tap contacts were spread, the differential error at t0 + 10 ns is
 about 1.3 % and then falls slowly (ff, 125 C: -0.51 % at t0 + 20 ns, -0.25 % at t0 + 40 ns). The
 output common mode is then still 34 mV (ff) and 22 mV (ss) above its final value and settles with
 the common-mode loop. The common mode is kicked at the end of p1, when S7 and S8 open (both outputs
@@ -148,7 +168,7 @@ positive step). Both trials were run outside the repository and neither design w
 ### Faults and cases
 
 - no_assist_path (tests/faults/no_assist_path.patch) removes S7 to S11 and CA from the generator and
-  keeps the p2sca and p2pc ports on two small gates that join nothing else. FAULT_TEXT
+  keeps the p2sca and p2pc ports on two small gates that join nothing else. The CI run caught it by spec:assist_ratio, 0.996 at worst (tt, 125 C) against at least 3.
 - The crossed pre-charge case (tests/cases/crossed_precharge.patch) on the schematic at tt gives
-  2.6 % against 22.1 % with both paths off: the SCA path still carries the output, so the crossed
+  3.0 % against 24.1 % with both paths off: the SCA path still carries the output, so the crossed
   case is not worse than no assistance. It stays a listed miss in tests/test_sc_integrator.py.
