@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from motcap import route, tech
+from motcap.primitives.mim_array import mim_array
 from motcap.primitives.mosfet import mosfet
 from conftest import upper_metal_nets
 
@@ -24,7 +25,6 @@ def test_a_supply_bus_rises_at_several_slots():
 
 def dropped_array(layout):
     """A device row below a ringless row holding a small array whose buses drop to met4 pads."""
-    from motcap.primitives.mim_array import mim_array
     device = mosfet(layout, "dev", "nfet_01v8", 2.0, 0.5, 2, "bot", "g", "vssa", "vssa")
     array = mim_array(layout, "caps", 4.0, 4.0, [("c", "tp", "bot", 2)], ("vdda", "vssa"), buses="below")
     rows = [route.Row("devices", "ptap", "vssa", route.side_by_side(device)),
@@ -32,9 +32,7 @@ def dropped_array(layout):
     return route.assemble(layout, "top", rows, ["bot", "g", "tp", "vdda", "vssa"]), array
 
 
-def test_a_row_without_a_ring_draws_no_tap():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
+def test_a_row_without_a_ring_draws_no_tap(layout):
     dropped_array(layout)
     caps = layout.cell("top_caps")
     assert caps is not None
@@ -42,9 +40,7 @@ def test_a_row_without_a_ring_draws_no_tap():
     assert not db.Region(layout.cell("top_devices").begin_shapes_rec(layout.layer(*tech.TAP))).is_empty()
 
 
-def test_a_met4_pad_that_drops_reaches_its_track():
-    layout = db.Layout()
-    layout.dbu = tech.DBU
+def test_a_met4_pad_that_drops_reaches_its_track(layout):
     top, array = dropped_array(layout)
     l2n, layer = upper_metal_nets(top.cell)
     # The label of each port sits on its met2 track, and the array labels each bus; both are one net.

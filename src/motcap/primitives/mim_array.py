@@ -196,6 +196,9 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="
     top_nets = list(dict.fromkeys([group.top for group in groups] + [dummy[0]]))
     bottom_nets = list(dict.fromkeys([group.bottom for group in groups] + [dummy[1]]))
     core_rows, core_cols = _shape(w, l, counts, max(len(top_nets), len(bottom_nets)), pitch, rows)
+    order = list(drops) if drops is not None else top_nets + bottom_nets
+    if buses == "below" and sorted(order) != sorted(top_nets + bottom_nets):
+        raise SizeError(f"{name}: drops = {order!r} is not every bus net once")
 
     full = Channel(core_rows + 1, pitch)
     row_pitch = _row_pitch(l)
@@ -213,7 +216,7 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="
     cell = layout.create_cell(name)
 
     # UNITS
-    devices, tracks, used = [], {}, [0] * len(groups)
+    devices, tracks, used, highest = [], {}, [0] * len(groups), {}
     for row in range(all_rows):
         for column in range(all_cols):
             x0, y0 = column_x[column], row * row_pitch
@@ -231,6 +234,7 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="
             devices.append(Capacitor(unit, top, bottom, w, l, round(x0 + w / 2, 4), round(y0 + l / 2, 4),
                                      dummy=index is None))
             tracks[(column, track)] = (top, bottom)
+            highest[(column, track)] = row   # rows run upward, so the last is the highest
 
             draw.box(cell, tech.CAPM, x0, y0, x1, y1)
             draw.box(cell, tech.MET3, x0 - ENCLOSURE, y0 - ENCLOSURE, x1 + ENCLOSURE, y1 + ENCLOSURE)
@@ -274,10 +278,9 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="
     bottom_land = round(max(bottom_bus.values()) + LAND, 3)
     for (column, track), (top, bottom) in sorted(tracks.items()):
         x1 = column_x[column] + w
-        channel, dummy_track = channels[column], dummy_tracks[column]
-        # A dummy track serves every dummy of its column; a unit's track starts at the unit's middle.
-        rows_here = [row for row in range(all_rows) if (row - 1 if core.get((row - 1, column - 1)) is not None else dummy_track) == track]
-        middle = tech.snap(max(rows_here) * row_pitch + l / 2) if buses == "below" else None
+        channel = channels[column]
+        # A track starts at the middle of the highest unit on it; a dummy track serves all its column's dummies.
+        middle = tech.snap(highest[(column, track)] * row_pitch + l / 2)
         x = round(x1 + channel.top[track], 3)
         if buses == "split":
             draw.box(cell, tech.MET4, x - TRACK / 2, -ENCLOSURE, x + TRACK / 2, top_land + PAD4)
@@ -309,16 +312,14 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="
 
     # DROPS
     if buses == "below":
-        order = list(drops) if drops is not None else top_nets + bottom_nets
-        if sorted(order) != sorted(top_nets + bottom_nets):
-            raise SizeError(f"{name}: drops = {order!r} is not every bus net once")
         # Pad centres under the units, clear of the channels' tracks and risers.
         spots = [round(column_x[column] + DROP_PAD / 2 + index * DROP_PITCH, 3) for column in range(all_cols)
                  for index in range(int((w - DROP_PAD) // DROP_PITCH) + 1)]
         if len(spots) < len(order):
             raise SizeError(f"{name}: {len(order)} drops need more room under the units than {len(spots)} places")
         chosen = [spots[round(index * (len(spots) - 1) / max(len(order) - 1, 1))] for index in range(len(order))]
-        pad_y = tech.snap(min(bottom_bus.values()) - TRACK / 2 - tech.MET4_SPACE - max(PAD4, tech.STUB_WIDTH / 2))
+        half = max(PAD4, tech.STUB_WIDTH / 2)   # a router stub as wide as the pad is tall ends flush with it
+        pad_y = tech.snap(min(bottom_bus.values()) - TRACK / 2 - tech.MET4_SPACE - half)
         # Below the buses no met4 is drawn but the drops, so a pad may grow to a met4 space short of the
         # midpoint to its neighbour, where the router finds a free slot.
         bounds = [left] + [(a + b) / 2 for a, b in zip(chosen, chosen[1:])] + [right]
@@ -334,11 +335,10 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="
                 draw.centred(cell, tech.VIA3, x, y, tech.VIA3_SIZE, tech.VIA3_SIZE)
                 high = y + PAD4
             draw.box(cell, tech.MET4, x - PAD4, pad_y - PAD4, x + PAD4, high)
-            half = max(PAD4, tech.STUB_WIDTH / 2)   # a router stub as wide as the pad is tall ends flush with it
             drawn = draw.box(cell, tech.MET4, x - DROP_PAD / 2, pad_y - half, x + DROP_PAD / 2, pad_y + half)
-            low = bounds[index] + (tech.MET4_SPACE / 2 if index else 0)
-            high = bounds[index + 1] - (tech.MET4_SPACE / 2 if index + 1 < len(order) else 0)
-            reach = db.DBox(tech.snap(low), drawn.bottom, tech.snap(high), drawn.top)
+            reach_left = bounds[index] + (tech.MET4_SPACE / 2 if index else 0)
+            reach_right = bounds[index + 1] - (tech.MET4_SPACE / 2 if index + 1 < len(order) else 0)
+            reach = db.DBox(tech.snap(reach_left), drawn.bottom, tech.snap(reach_right), drawn.top)
             terminals.append(Terminal(net, tech.MET4, drawn, reach, down=True))
 
     cell.set_property("rows", all_rows)
