@@ -19,10 +19,13 @@ def run_bench(folder, dut, bench="ota_ac", **values):
         values = {"kp": 0, "ioff": 0, **values}
     if bench == "ota_startup":
         values = {"take": 1.5, **values}
+    if bench.startswith("integrator_"):
+        values = {"cs_cint": 0.5, **values}
     params = " ".join(f"{name}={value}" for name, value in values.items())
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
-    deck = "\n".join([title, ".param vdd=1.8", f".param {params}" if params else "",
-                      (ROOT / "benches" / "common.sp").read_text(), dut, body])
+    # The values come after the stand-in, so that they replace its own defaults.
+    deck = "\n".join([title, ".param vdd=1.8", (ROOT / "benches" / "common.sp").read_text(), dut,
+                      f".param {params}" if params else "", body])
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)

@@ -97,3 +97,15 @@ def test_failed_build_leaves_earlier_output_alone(designs, tmp_path, capsys):
     assert (out / "spice/fc_ota.spice").read_text() == before
     assert sorted(path.name for path in out.rglob("*")) == files
     assert {f"{name}.{kind}" for name in cli.CELLS for kind in ("gds", "spice")} <= set(files)
+
+
+@pytest.mark.parametrize("integrating, ratio", [(2, "0.5"), (4, "0.25")])
+def test_benches_read_the_drawn_capacitor_ratio(designs, tmp_path, capsys, integrating, ratio):
+    path = designs / "sc_integrator.toml"
+    path.write_text(re.sub(r"^integrating = 2\b", f"integrating = {integrating}", path.read_text(), flags=re.M))
+    code, output = build(designs, tmp_path / "build", capsys)
+    assert code == 0, output.err
+    params = (tmp_path / "build/spice/sc_integrator.params.sp").read_text()
+    assert re.search(rf"^\.param cs_cint={ratio}$", params, re.M)
+    spice = (tmp_path / "build/spice/sc_integrator.spice").read_text()
+    assert len(re.findall(r"^XC\S+ sump outp ", spice, re.M)) == integrating

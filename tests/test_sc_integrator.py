@@ -9,8 +9,8 @@ from pathlib import Path
 import pytest
 
 from motcap import cli
-from motcap.blocks.sc_integrator import SWITCHES, side_net
-from motcap.design import DesignError
+from motcap.blocks.sc_integrator import SWITCHES, bench_params, side_net
+from motcap.design import Design, DesignError
 from test_benches import run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -85,13 +85,13 @@ def test_garbled_switch_size_fails(tmp_path, value):
 
 
 # CROSSED PRE-CHARGE
-@pytest.mark.xfail(strict=False, reason="listed miss: with the PC outputs crossed the SCA path still carries the "
-                   "output, so at tt the error is 3.0 % against 24.1 % with both paths off")
-def test_crossed_precharge_is_worse_than_no_assistance(tmp_path):
-    """The case in tests/cases/crossed_precharge.patch, on the schematic at tt: about 30 s."""
-    copy = tmp_path / "copy"
-    for folder in ("src", "designs"):
-        shutil.copytree(ROOT / folder, copy / folder)
+@pytest.fixture(scope="module")
+def crossed(tmp_path_factory):
+    """integrator_step on the schematic at tt of the case in tests/cases/crossed_precharge.patch: about a minute."""
+    folder = tmp_path_factory.mktemp("crossed")
+    copy = folder / "copy"
+    for name in ("src", "designs"):
+        shutil.copytree(ROOT / name, copy / name)
     done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "cases" / "crossed_precharge.patch")],
                           cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -102,9 +102,21 @@ def test_crossed_precharge_is_worse_than_no_assistance(tmp_path):
                               capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(copy / "src")})
     assert netlists.returncode == 0, netlists.stderr
     assert "loadp p2pc auxn" in netlists.stdout
+    ratio = re.search(r"cs_cint=(\S+)", bench_params(Design(copy / "designs" / "sc_integrator.toml")))[1]
     models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
-    run = tmp_path / "run"
+    run = folder / "run"
     run.mkdir()
-    found, log = run_bench(run, f".lib {models} tt\n.options klu\n{netlists.stdout}", bench="integrator_step")
+    found, log = run_bench(run, f".lib {models} tt\n.options klu\n{netlists.stdout}", bench="integrator_step",
+                           cs_cint=ratio)
     assert "settling_error_pct" in found, log[-3000:]
-    assert found["settling_error_pct"] > found["settling_error_off_pct"]
+    return found
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: with the PC outputs crossed the SCA path still carries the "
+                   "output, so at tt the error is 4.76 % against 24.05 % with both paths off")
+def test_crossed_precharge_is_worse_than_no_assistance(crossed):
+    assert crossed["settling_error_pct"] > crossed["settling_error_off_pct"]
+
+
+def test_crossed_precharge_fails_the_settling_row(crossed):
+    assert crossed["settling_error_pct"] > 1

@@ -41,13 +41,20 @@ def build(arguments):
             layout, top, text = build_cell(name, arguments.designs)
             gds, spice = Path(scratch) / f"{name}.gds", Path(scratch) / f"{name}.spice"
             layout.write(str(gds))
-            spice.write_text(f"* {name}, written by motcap build from {arguments.designs}/{name}.toml\n{text}")
-            made.append((name, gds, spice, layout, top))   # the layout must outlive its cells
+            header = f"* {name}, written by motcap build from {arguments.designs}/{name}.toml\n"
+            spice.write_text(header + text)
+            extra = []
+            if hasattr(CELLS[name], "bench_params"):
+                params = Path(scratch) / f"{name}.params.sp"
+                params.write_text(header + CELLS[name].bench_params(Design(Path(arguments.designs) / f"{name}.toml")))
+                extra.append(params)
+            made.append((name, gds, [spice, *extra], layout, top))   # the layout must outlive its cells
         for folder in ("gds", "spice"):
             (out / folder).mkdir(parents=True, exist_ok=True)
-        for name, gds, spice, _, top in made:
+        for name, gds, netlists, _, top in made:
             shutil.move(gds, out / "gds" / gds.name)
-            shutil.move(spice, out / "spice" / spice.name)
+            for netlist in netlists:
+                shutil.move(netlist, out / "spice" / netlist.name)
             box = top.cell.dbbox()
             print(f"{name}: {box.width():.2f} x {box.height():.2f} um, {len(top.devices)} transistors")
     print(f"built {len(made)} cells in {time.monotonic() - started:.2f} s")

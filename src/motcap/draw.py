@@ -74,8 +74,9 @@ def via_stack(cell, x, y, bottom, top):
             centred(cell, cut, x, y, CUT_SIZE[cut], CUT_SIZE[cut])
 
 
-def label(cell, spec, text, x, y):
-    """A net label with a small pin shape, on a metal that is already drawn at (x, y)."""
+def label(cell, spec, text, x, y, pin=True):
+    """A net label, with a small pin shape unless pin is False, on a metal that is already drawn at (x, y)."""
     layout = cell.layout()
     cell.shapes(layout.layer(*tech.LABEL[spec])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-    centred(cell, tech.PIN[spec], x, y, 0.1, 0.1)
+    if pin:
+        centred(cell, tech.PIN[spec], x, y, 0.1, 0.1)

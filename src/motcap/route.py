@@ -153,8 +153,10 @@ def via3(cell, x, y, pads):
         draw.centred(cell, tech.MET4, x, y, tech.STUB_WIDTH, tech.STUB_WIDTH)
 
 
-def assemble(layout, name, rows, ports):
+def assemble(layout, name, rows, ports, inner=()):
     """Place rows bottom to top, ring each, and route every net. Returns the top cell's Drawn.
+
+    Ports get a label and a pin shape; inner nets that benches probe get a label alone.
 
     Every terminal rises on a met3 stub to a met2 track in the channel above its row. A net that
     has terminals in more than one row joins its tracks through a met3 column. Stubs and columns
@@ -322,7 +324,10 @@ def assemble(layout, name, rows, ports):
             if net in ports and net not in labelled:
                 draw.label(top, tech.MET2, net, slot_x(first), y)
                 labelled.add(net)
-    missing = [port for port in ports if port not in labelled]
+            elif net in inner and net not in labelled:
+                draw.label(top, tech.MET2, net, slot_x(first), y, pin=False)
+                labelled.add(net)
+    missing = [net for net in [*ports, *inner] if net not in labelled]
     if missing:
-        raise RouteError(f"{name}: ports with no terminal: {', '.join(missing)}")
+        raise RouteError(f"{name}: ports or inner nets with no terminal: {', '.join(missing)}")
     return Drawn(top, [], devices)

@@ -37,6 +37,7 @@ PMOS_ROWS = {"pmos_bias": ("S9", "S10"), "pmos_main": ("S1", "S2", "S3", "S4", "
              "pmos_cascode": ("S7", "S8")}
 AUX_ROWS = {"nmos_bias": "nmos", "pmos_bias": "pmos"}
 DUMMY = ("vdda", "vssa")        # dummy units' top and bottom plates, a supply decoupling capacitor
+PROBED = ("sump", "sumn")     # labelled in the top cell, so that integrator_run reaches them in any extraction
 OTA_ROWS = ("nmos_bias", "nmos_main", "input", "pmos_cascode", "pmos_main", "pmos_bias")
 
 
@@ -71,6 +72,12 @@ def read(design):
     sizes["end_dummies"] = dummies
     sizes["unit"] = (design.size("capacitors.unit_w"), design.size("capacitors.unit_l"))
     return sizes
+
+
+def bench_params(design):
+    """Parameters that the benches read from the drawn integrator, as a SPICE include."""
+    size = read(design)
+    return f".param cs_cint={size['sampling'] / size['integrating']:.6g}\n"
 
 
 def ota_nets():
@@ -143,7 +150,7 @@ def build(layout, design):
         rows.append(around(row, left, right))
     # The array has no device in the substrate, so its row has no ring.
     rows.append(route.Row("capacitors", None, "vssa", route.side_by_side(capacitors), crossable=False))
-    top = route.assemble(layout, NAME, rows, PORTS)
+    top = route.assemble(layout, NAME, rows, PORTS, inner=PROBED)
 
     # SCHEMATIC
     # The OTAs are subcircuits of their own cells, so LVS flattens them to match the drawn cell.
