@@ -9,8 +9,11 @@ Cases 1 to 12 come from the first review of the plan. Cases 13 to 16 come from a
 worked from the plan and the specification without simulation; we checked each against the design
 as it stands. Cases 17 to 20 come from a second simulation of the landed main OTA on its extracted
 netlist and from random design mutants. Cases 21 to 23 were found while mending them. Cases 24 to 29
-come from a review of the redesigned main OTA by a reviewer who had no part in it. Figures of the main
-OTA are from the signoff run recorded in doc/fc_ota.md.
+come from a review of the redesigned main OTA by a reviewer who had no part in it. Cases 30 to 35 come
+from review decks on the extracted integrator and from random integrator mutants, and cases 36 to 40
+from a review of the changed integrator plan. Figures of the main OTA are from the signoff run
+recorded in doc/fc_ota.md, and figures of the integrator from the CI run of commit 970d6bb recorded
+in doc/sc_integrator.md.
 
 .. list-table::
    :header-rows: 1
@@ -276,4 +279,98 @@ OTA are from the signoff run recorded in doc/fc_ota.md.
      - None yet. The integrator's virtual-ground capacitance is known once its layout exists, and the
        bench then takes the extracted value.
      - integrator layout, not built yet
+     - open
+   * - 30
+     - The 40 ns bench clock gave p1 19 ns, so the auxiliary buffer's copy onto CA had time to settle.
+       At a 25 ns clock a review deck gave 5.73 % at ss and 125 C and 2.14 % at tt and 27 C.
+     - high
+     - integrator_step clocks at 25 ns from reset, p1 and the p2 half about 12 ns each; the locked
+       rows name the clock. The redesign that meets the row is the next issue.
+     - integrator_step at nine points: 5.31 % worst (ss, 125 C), 2.18 % at tt and 27 C; the row is
+       in signoff/pending
+     - open
+   * - 31
+     - The held output before the measured step was always positive, and with the first step
+       negative the error at tt and 27 C was 1.22 % against 0.34 %.
+     - high
+     - Runs of +, +, -, - and -, -, +, + from reset, each measuring steps of both signs from its held
+       outputs.
+     - tests/test_integrator_step.py: a stand-in whose p side is slow only after a first step of one
+       sign, in both orders, by hand; integrator_step at nine points, where the two first steps gain
+       -1.7 and -4.0 % at ss and 125 C
+     - open
+   * - 32
+     - No row read the value a step settles to, and the step gain ran from 0.452 to 0.539 against 0.5.
+     - high
+     - Locked row integrator_gain_error, over every step with the assist paths on, the first step
+       from reset included, against the drawn Cs/Cint that the build writes for the benches.
+     - tests/test_integrator_step.py: a known coefficient error at 1.99 and 2.01 % and a ratio read as
+       drawn, by hand; integrator_step, 4.75 % worst (ff, -40 C); in signoff/pending
+     - open
+   * - 33
+     - Cs's summing plate held at vcmo in p1 pumps common-mode charge onto the summing nodes each
+       period, and the two-period bench caught it only by chance.
+     - high
+     - integrator_run over sixteen periods, the locked row summing_node_drift and the fault
+       cs_summing_plate_at_vcmo.
+     - integrator_run, 5.53 mV worst (ss, 125 C); the fault, caught with 93.0 to 97.8 mV;
+       tests/test_integrator_run.py by hand (99.77 mV for the plate at vcmo)
+     - closed
+   * - 34
+     - Longer step transients and a sixteen-period run at nine points, with the faults rerunning
+       them, could pass the 40 minute budget for signoff on two cores.
+     - medium
+     - Budgets for each bench run; the measured steps share three transients; the step bench takes
+       longer steps where nothing moves. Every closing note gives the 2-core time.
+     - .ci/run pinned to two cores: 3245 s in all, spec 1350 s and faults 1736 s, so signoff run
+       took about 53 minutes and misses its 40
+     - open
+   * - 35
+     - The crossed pre-charge case was asked to be worse than the paths switched off, and is not,
+       because the SCA path still works; but it misses the 1 % row.
+     - low
+     - A second test asserts that the crossed case misses the settling row; the first stays a listed
+       miss with the row motcap:cases:crossed_precharge_worse_than_off.
+     - tests/test_sc_integrator.py on the schematic at tt: 4.76 % crossed against 24.05 % with the
+       paths off. The clean integrator misses the row too until the redesign, so the second test
+       does not yet tell the two apart.
+     - open
+   * - 36
+     - A copy of the cell presents about 2.5 pF a side to its driver, against the 600 fF of the
+       specification's load.
+     - medium
+     - The 600 fF load stays. integrator_step prints input_capacitance_ff, a stretch row.
+     - tests/test_integrator_step.py against the stand-in's capacitance, the larger side in both
+       orders; 2602 fF at tt and 27 C
+     - closed
+   * - 37
+     - Read from the first to the sixteenth p2, the drift mixes the reset switch's kick into the
+       figure.
+     - high
+     - The first reading is at the end of the first p1, while rst holds the summing nodes, and the
+       figure is a magnitude.
+     - tests/test_integrator_run.py: a kick of about 28 mV that decays reads under 1 % of it, and
+       offsets of 19.9 and 20.1 mV of both signs
+     - closed
+   * - 38
+     - The next stage samples the output near t0 + 10 ns, and no row bounded its common mode there.
+     - high
+     - Locked row window_output_common_mode.
+     - tests/test_integrator_step.py by hand (10 mV after four steps of a stand-in); integrator_step,
+       60.8 mV worst (ff, 125 C); in signoff/pending
+     - open
+   * - 39
+     - Dividing the load's error by its own change fails after a step back to the centre.
+     - high
+     - Both errors are taken over the output's step.
+     - tests/test_integrator_step.py: a load that joins late, and steps back to the centre in every
+       run of the stand-ins
+     - closed
+   * - 40
+     - Eight separate step transients would not fit the budget, and the main OTA's own window is
+       7.5 ns, so the conductance study's figure for our integrator is 25 % low.
+     - high
+     - The measured steps share transients. The study's figure is retaken at the 7.5 ns window with
+       the redesign, before the main OTA is sized.
+     - .ci/run pinned to two cores; motcap study conductance at 7.5 ns, not run yet
      - open

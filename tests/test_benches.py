@@ -35,6 +35,19 @@ def run_bench(folder, dut, bench="ota_ac", **values):
     return found, log
 
 
+def cut_bench(folder, monkeypatch, bench, old, new):
+    """A copy of a bench with one line changed, which run_bench then takes; returns a folder to run in."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    assert old in text
+    (folder / "benches").mkdir()
+    (folder / "benches" / f"{bench}.sp").write_text(text.replace(old, new))
+    (folder / "benches" / "common.sp").write_text((ROOT / "benches" / "common.sp").read_text())
+    monkeypatch.setattr("test_benches.ROOT", folder)
+    run = folder / "run"
+    run.mkdir()
+    return run
+
+
 def crossing(loop, f):
     """Frequency and phase margin where |loop| first falls through 1, by linear interpolation."""
     mag = np.abs(loop)

@@ -2,11 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from test_benches import run_bench
+from test_benches import cut_bench, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 TOY = (ROOT / "tests" / "cases" / "sc_integrator_run_toy.sp").read_text()
-BENCH = ROOT / "benches" / "integrator_run.sp"
 CS, CINT, CGATE, VCMO, VCMI = 288e-15, 576e-15, 50e-15, 1.1, 1.2
 PERIODS = 16
 
@@ -67,14 +66,7 @@ def test_reset_kick_that_decays_is_not_drift(tmp_path):
 
 @pytest.mark.parametrize("stop", ["399.3n", "380n"])
 def test_run_that_ends_before_the_sixteenth_p2_falls_gives_no_figure(tmp_path, monkeypatch, stop):
-    text = BENCH.read_text()
-    assert "tran 100p 399.5n 0 500p" in text
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "integrator_run.sp").write_text(text.replace("tran 100p 399.5n", f"tran 100p {stop}"))
-    (tmp_path / "benches" / "common.sp").write_text((ROOT / "benches" / "common.sp").read_text())
-    monkeypatch.setattr("test_benches.ROOT", tmp_path)
-    folder = tmp_path / "run"
-    folder.mkdir()
+    folder = cut_bench(tmp_path, monkeypatch, "integrator_run", "tran 100p 399.5n 0 500p", f"tran 100p {stop} 0 500p")
     found, log = run(folder, tpump=-0.05)
     assert not {"summing_drift_mv", "summing_change_mv", "output_cm_end_mv"} & set(found)
     assert "error: a measure failed" in log

@@ -6,12 +6,11 @@ import numpy as np
 import pytest
 
 from motcap.study.conductance import Integrator
-from test_benches import run_bench
+from test_benches import cut_bench, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 TOY = (ROOT / "tests" / "cases" / "sc_integrator_toy.sp").read_text()
 WAVE = (ROOT / "tests" / "cases" / "sc_integrator_wave.sp").read_text()
-BENCH = ROOT / "benches" / "integrator_step.sp"
 CINT, CLOAD, VCMO, VCMI, STEP = 576e-15, 600e-15, 1.1, 1.2, 0.5
 CGATE, COUT = 50e-15, 100e-15          # the stand-in's summing-node and output capacitance
 
@@ -190,14 +189,7 @@ def test_drawn_steps_have_no_gain_or_common_mode_error(tmp_path):
 # MISSING AND CUT RUNS
 @pytest.mark.parametrize("stop", ["371.1n", "300n"])
 def test_run_that_ends_before_p2_falls_gives_no_figure(tmp_path, monkeypatch, stop):
-    text = BENCH.read_text()
-    assert "tran 100p 371.3n 0 5n" in text
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "integrator_step.sp").write_text(text.replace("tran 100p 371.3n", f"tran 100p {stop}"))
-    (tmp_path / "benches" / "common.sp").write_text((ROOT / "benches" / "common.sp").read_text())
-    monkeypatch.setattr("test_benches.ROOT", tmp_path)
-    run = tmp_path / "run"
-    run.mkdir()
+    run = cut_bench(tmp_path, monkeypatch, "integrator_step", "tran 100p 371.3n 0 5n", f"tran 100p {stop} 0 5n")
     found, log = wave(run)
     assert not {"settling_error_pct", "assist_ratio", "gain_error_pct", "window_cm_error_mv",
                 "input_capacitance_ff", "current_ua"} & set(found)

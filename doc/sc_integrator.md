@@ -109,48 +109,169 @@ switch. The largest couplings into sump are now outp (29.7 fF), csbp (27.0 fF) a
 `signoff run signoff/sc_integrator.toml` passes drc (the KLayout deck and Magic), lvs (the schematic
 lists fc_ota and aux_ota as subcircuits) and pex for the cell.
 
-## Figures
+## Benches
 
-integrator_step (benches/integrator_step.sp) is described in the plan, with one change: the load's
-error is taken against the output's step, not the load's own change. The load is reset to vcmo before
-t0, so after a step opposite to the first its own change is zero and the ratio has no value.
+### integrator_step
 
-The figures below are from the CI run of commit cb95b51 (`signoff run signoff/sc_integrator.toml` on a clean clone with an empty HOME, 8 cores, 1609 s in all; spec 261 s, faults 1190 s), on the extracted netlist, one ngspice thread a run:
+The step bench (benches/integrator_step.sp) clocks the integrator at 25 ns from reset. In a regular
+period starting at T, p1 is high from T to T + 11.9 ns, p2pc from T + 12.5 ns (t0) to T + 14.4 ns,
+and p2 from T + 15.0 ns to T + 24.4 ns, with p2sca for its first 1.1 ns. Edges take 0.1 ns and every
+gap between phases is 0.5 ns. rst is high through the operating point and the first p1. Each run
+integrates four steps of 0.5 V differential. The first is regular and unmeasured. Steps 2 to 4 are
+measured, and their p2 stays high for 100 ns, so that the value they settle to is reached. Each of
+them has the regular period's edges in the 25 ns before its t0. The bench file gives every edge time.
 
-| Corner | Temp (C) | settling_error_pct | settling_error_off_pct | assist_ratio | current_ua |
-|---|---|---|---|---|---|
-| tt | -40 | 0.38 | 33.90 | 26.00 | 527.7 |
-| tt | 27 | 0.29 | 41.88 | 41.17 | 527.5 |
-| tt | 125 | 0.96 | 53.19 | 46.17 | 529.5 |
-| ss | -40 | 0.98 | 34.28 | 11.49 | 524.5 |
-| ss | 27 | 0.95 | 42.45 | 14.57 | 525.1 |
-| ss | 125 | 1.49 | 53.88 | 17.78 | 526.7 |
-| ff | -40 | 0.37 | 34.11 | 23.49 | 530.8 |
-| ff | 27 | 0.35 | 41.88 | 31.11 | 530.7 |
-| ff | 125 | 1.36 | 52.73 | 28.85 | 531.8 |
+| Run | Samples | Assist paths | Measured steps |
+|---|---|---|---|
+| 1 | +, +, -, - | on | 2 (from +0.25 V), 3 (from +0.5 V), 4 (from +0.25 V) |
+| 2 | -, -, +, + | on | 2 (from -0.25 V), 3 (from -0.5 V), 4 (from -0.25 V) |
+| 3 | +, +, -, - | off in steps 2 and 4 | 2 and 4, both from +0.25 V |
 
-The settling_error row (at most 1 %) is missed at ss and 125 C (1.49 %) and ff and 125 C (1.36 %),
-and met at the other seven points; it stays in signoff/pending. assist_ratio (at least 3) is met
-with 11.49 at worst (ss, -40 C), and supply_current (at most 650 uA) with 531.8 uA at worst (ff,
-125 C). The first layout gave 4.45 % at tt and 27 C.
+The figures are taken as follows.
 
-One integrator_step run on the extracted netlist (four transients) took 84 s of ngspice on one core
-with the machine otherwise idle (`signoff sim signoff/sc_integrator.toml integrator_step --corner tt
---at temp=27 -j 1`, 97 s with the extraction), and 97 to 120 s a run in the CI run above, eight at a
-time beside the other benches. The same transient took from 19 to 35 s on this machine at different
-hours, so the 90 s of the plan holds only on an unloaded machine.
+| Figure | Taken over | Definition |
+|---|---|---|
+| settling_error_pct | steps 2 to 4 of runs 1 and 2 | largest error of outp - outn or loadp - loadn from t0 + 10 ns to the fall of p2, over the output's step |
+| settling_error_off_pct | steps 2 and 4 of run 3 | the same |
+| assist_ratio | steps 2 and 4 | least of the error of run 3 over that of run 1 |
+| gain_error_pct | every step with the paths on: runs 1 and 2, steps 1 and 3 of run 3 | largest magnitude of (Vout(final) - Vout(before)) / (Vin Cs/Cint) - 1 |
+| window_cm_error_mv | the same ten steps | largest magnitude of (V(outp) + V(outn))/2 - vcmo from t0 + 10 ns to the fall of p2 |
+| input_capacitance_ff | the third p1 of runs 1 and 2 | charge drawn from each input source from its edge to the end of p1, over its change, the larger side |
+| current_ua | run 1, 12.5 to 37.5 ns | mean current of the supply source, the reference included |
+
+Vout is read 50 ps before p2 falls, and Vout(before) of the first step at the end of the first p1,
+while rst holds the outputs. Vin is read from the sources at the end of p1. Cs/Cint is the drawn
+ratio, which `motcap build` writes to build/spice/sc_integrator.params.sp from the design file, so a
+re-size carries over. The inputs change once, 1 ns into the third p1, after Cs has taken the held
+input, so that the charge drawn after the edge is the input's load. A measure that finds nothing
+leaves a preset value, and the run then prints no figure.
+
+Step 3 of run 3 keeps the paths on, so that step 4 starts as in run 1. In a trial of the bench with
+step 3 off as well (`signoff sim ... integrator_step` at six points, run outside CI on the extracted
+netlist), that step, a step back toward the centre from +0.5 V, gave 1.46 % (ff, 27 C) to 4.66 % (ss,
+125 C) with the paths off, against 42 to 54 % for step 2. The load, reset to vcmo, then pulls the
+output toward its final value, so the ratio for such a step says little about what the paths carry.
+
+### integrator_run
+
+The run bench (benches/integrator_run.sp) asserts rst through the operating point and the first p1,
+then clocks sixteen regular 25 ns periods. The periods sample +, +, -, -, -, -, +, + twice at 0.5 V
+differential, which walks the output from 0 to +0.5 V, back through 0 to -0.5 V and back to 0, twice.
+The pattern +, +, -, - alone would keep it between 0 and +0.5 V. summing_drift_mv is the magnitude
+of the change of (V(sump) + V(sumn))/2 from the end of the first p1, while rst still holds the
+summing nodes at vcmi, to the end of p2 in the sixteenth period. The bench reads the summing nodes as
+inner nets of the cell, which the generator labels in the top cell so that they keep their names
+in every extraction. It also prints the signed change, the output common mode against vcmo at the
+same two points and the final differential output.
 
 ### Bench accuracy
 
-The bench takes steps of 0.1 ns that may grow to 0.5 ns, with reltol 1e-4 and a breakpoint at
-t0 + 10 ns. In single transients of the measured positive step at tt and 27 C, run outside the
-repository, the error at t0 + 10 ns was 1.172 % with these settings and 1.169 % with 10 ps steps
-at the default reltol on the schematic, and -0.108 against -0.130 % (20 ps steps, reltol 1e-4) and
--0.135 % (10 ps steps, default reltol) on the extracted netlist. The breakpoint matters: without it
-the first-order stand-in of tests/test_integrator_step.py read 16.96 % against its 18.25 % by hand,
-because the first time point after t0 + 10 ns came up to 0.5 ns late; with it, 18.17 %.
+Both benches were checked against stand-ins whose answers are worked out by hand in the tests:
+tests/test_integrator_step.py follows a first-order integrator through all four steps of each run
+(errors within 1 % of the hand values, gain error within 0.003 points), and
+tests/test_integrator_run.py follows the summing island's charge over sixteen periods (99.77 mV by
+hand for Cs's summing plate held at vcmo).
 
-### What holds the error at 125 C
+integrator_step runs at reltol 1e-4, with steps that may grow to 5 ns where nothing moves and a time
+point every 1 ns from each rise of p2 to t0 + 10 ns. In `signoff sim` runs at ss and 125 C on the
+extracted netlist, outside CI, the worst error was:
+
+| Settings | settling_error_pct | gain_error_pct | Time points, run 1 |
+|---|---|---|---|
+| steps to 0.5 ns, a time point at t0 + 10 ns | 5.295 | 4.009 | 1480 |
+| steps to 2 ns, a time point at t0 + 10 ns | 5.246 | 4.018 | 985 |
+| steps to 5 ns, time points every 1 ns to t0 + 10 ns (the bench) | 5.299 | 4.046 | 981 |
+
+reltol 1e-3 was rejected: at ss and 125 C it gave 5.404 against 5.296 %, and at tt and 27 C a gain
+error of 4.535 against 4.281 %.
+
+integrator_run runs at the default reltol of 1e-3. At ss and 125 C the drift was 5.455 mV at reltol
+1e-4, 5.531 mV at 1e-3, 5.056 mV at 3e-3 and 5.154 mV at 1e-2, each run outside CI with `signoff sim`.
+
+### Run time
+
+One run at ss and 125 C on the extracted netlist, with `signoff sim ... -j 1` pinned to one core
+while the CI run below used two others, took 140.6 s for integrator_step and 123.3 s for
+integrator_run, extraction included (about 17 s of each). integrator_step is within its 150 s. The
+ngspice part of integrator_run, about 106 s, is within its 120 s. The whole run is not.
+
+The CI run below took 3245 s on two pinned cores: unit tests 124 s, drc 12 s, lvs 18 s, pex 67 s,
+spec 1350 s and faults 1736 s. signoff run thus took about 53 minutes against its budget of 40. At
+the third review it was 565 s for spec and 1247 s for faults. Nine integrator_step runs and nine
+integrator_run runs stand in spec, and nine more of each in the faults no_assist_path and
+cs_summing_plate_at_vcmo, which by the single-run times above come to about 30 CPU minutes in
+each group. The budget is
+missed, and every corner, temperature and fault stays.
+
+## Figures
+
+The figures below are from the CI run of commit 970d6bb on a clean clone with an empty HOME, pinned
+to two cores (`taskset -c 0,1`), on the extracted netlist, one ngspice thread a run:
+
+| Corner | Temp (C) | settling_error_pct | settling_error_off_pct | assist_ratio | gain_error_pct | window_cm_error_mv | current_ua | summing_drift_mv |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 1.56 | 34.02 | 10.11 | 4.47 | 21.5 | 528.4 | 1.02 |
+| tt | 27 | 2.18 | 41.92 | 8.87 | 4.31 | 34.0 | 528.7 | 3.07 |
+| tt | 125 | 4.22 | 53.15 | 6.25 | 4.08 | 54.0 | 531.7 | 4.32 |
+| ss | -40 | 2.22 | 34.44 | 6.05 | 4.65 | 17.5 | 525.1 | 2.22 |
+| ss | 27 | 2.94 | 42.56 | 5.71 | 4.40 | 28.7 | 525.8 | 2.94 |
+| ss | 125 | 5.31 | 53.81 | 4.80 | 4.04 | 46.9 | 529.1 | 5.53 |
+| ff | -40 | 1.65 | 34.20 | 11.80 | 4.75 | 26.9 | 532.1 | 0.29 |
+| ff | 27 | 2.20 | 41.91 | 10.15 | 4.68 | 38.8 | 532.0 | 2.00 |
+| ff | 125 | 4.00 | 52.80 | 6.64 | 4.57 | 60.8 | 534.5 | 3.04 |
+
+The rows stand as follows in that run.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| settling_error | at most 1 % | 5.31 % | ss, 125 C | missed at every point |
+| integrator_gain_error | at most 2 % | 4.75 % | ff, -40 C | missed at every point |
+| window_output_common_mode | at most 20 mV | 60.8 mV | ff, 125 C | missed at eight points, 17.5 mV at ss, -40 C |
+| summing_node_drift | at most 20 mV | 5.53 mV | ss, 125 C | met |
+| assist_ratio | at least 3 | 4.80 | ss, 125 C | met |
+| supply_current | at most 650 uA | 534.5 uA | ff, 125 C | met |
+| input_capacitance (stretch) | measured | 2602 fF at tt, 27 C | | 2569 to 2612 fF at tt |
+
+With the 40 ns bench and the held output always positive the same design gave 1.49 % at worst (ss,
+125 C) and 0.29 % at tt and 27 C, with an assist ratio of 11.49 or more.
+
+Each step at ss and 125 C, from the same run:
+
+| Run | Step | From (V) | Sample | settling error (%) | gain error (%) | window common mode (mV) |
+|---|---|---|---|---|---|---|
+| 1 | 1 | 0 | + | 0.14 | -1.74 | 46.9 |
+| 1 | 2 | +0.25 | + | 5.31 | 0.61 | 41.4 |
+| 1 | 3 | +0.5 | - | 3.23 | -2.05 | 35.4 |
+| 1 | 4 | +0.25 | - | 3.43 | -3.25 | 36.1 |
+| 2 | 1 | 0 | - | 0.05 | -4.04 | 41.4 |
+| 2 | 2 | -0.25 | - | 4.58 | -3.14 | 35.2 |
+| 2 | 3 | -0.5 | + | 3.96 | 1.04 | 40.6 |
+| 2 | 4 | -0.25 | + | 4.27 | -0.18 | 42.4 |
+| 3 | 2, paths off | +0.25 | + | 53.81 | | |
+| 3 | 3 | +0.5 | - | 5.79 | 1.79 | 35.3 |
+| 3 | 4, paths off | +0.25 | - | 16.45 | | |
+
+The first step's error is read at t0 + 10 ns, 1.9 ns before its regular p2 falls, and it is not
+judged. Its gain is read at that fall, so it includes the unsettled part.
+
+### What the figures show
+
+- The two halves differ. At ss and 125 C the first step gains 1.7 % too little when positive and
+  4.0 % when negative, and the positive step from +0.25 V has 5.31 % error against 4.58 % for the
+  negative step from -0.25 V.
+- The gain depends on the sample's sign. At ss and 125 C the steps of a negative sample gain 2.0 to
+  4.0 % too little, those of a positive sample -1.7 to +1.0 %.
+- The output common mode is 35 to 47 mV above vcmo at t0 + 10 ns at ss and 125 C, and largest
+  after the first step from reset.
+- The input capacitance differs by edge direction. An input that falls from 1.35 to 0.85 V draws
+  2734 fF at ss and 125 C, one that rises 1904 fF. We have not probed the cause. CA's output plate
+  is held by the auxiliary buffer during p1, and a buffer that does not recover from the coupled
+  step within p1 in one direction would give this.
+- The summing nodes drift by 0.3 to 5.5 mV in sixteen periods, upward at every point, and the output
+  common mode ends 15 to 49 mV above vcmo at the end of the sixteenth p2. After the pattern, which
+  should bring the output back to 0, it is 35 to 76 mV positive.
+
+### What held the error at 125 C with the 40 ns clock
 
 In transients of the positive step at ss and at ff, 125 C, run outside the repository on the
 extracted netlist before the n-tap contacts were spread, the differential error at t0 + 10 ns is
@@ -168,7 +289,13 @@ positive step). Both trials were run outside the repository and neither design w
 ### Faults and cases
 
 - no_assist_path (tests/faults/no_assist_path.patch) removes S7 to S11 and CA from the generator and
-  keeps the p2sca and p2pc ports on two small gates that join nothing else. The CI run caught it by spec:assist_ratio, 0.996 at worst (tt, 125 C) against at least 3.
+  keeps the p2sca and p2pc ports on two small gates that join nothing else. It is caught by
+  spec:assist_ratio, 0.996 at worst (tt, 125 C) against at least 3, in the CI run above.
+- cs_summing_plate_at_vcmo (tests/faults/cs_summing_plate_at_vcmo.patch) holds Cs's summing plate at
+  vcmo in p1. It is caught by spec:summing_node_drift, 93.0 to 97.8 mV at the nine points against at most 20 mV, in the CI run above.
 - The crossed pre-charge case (tests/cases/crossed_precharge.patch) on the schematic at tt gives
-  3.0 % against 24.1 % with both paths off: the SCA path still carries the output, so the crossed
-  case is not worse than no assistance. It stays a listed miss in tests/test_sc_integrator.py.
+  4.76 % against 24.05 % with both paths off, in tests/test_sc_integrator.py. The SCA path still
+  carries the output, so the crossed case is not worse than no assistance, and that test stays a
+  listed miss (motcap:cases:crossed_precharge_worse_than_off in signoff/pending). A second test
+  asserts that the crossed case misses the 1 % settling row, which it does. Until the redesign the
+  clean integrator misses that row at tt too, so the second test does not yet tell them apart.
