@@ -6,9 +6,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from motcap import cli
+from motcap import cli, tech
 from motcap.blocks.sc_integrator import SWITCHES, bench_params, side_net
 from motcap.design import Design, DesignError
 from test_benches import run_bench
@@ -19,8 +20,8 @@ DESIGNS = ROOT / "designs"
 
 @pytest.fixture(scope="module")
 def built():
-    _, top, text = cli.build_cell("sc_integrator", DESIGNS)
-    return top, text
+    layout, top, text = cli.build_cell("sc_integrator", DESIGNS)
+    yield top, text          # layout stays alive until the module's tests are done
 
 
 def fets(text):
@@ -66,6 +67,18 @@ def test_capacitor_groups(built):
         assert count(f"cao{side}", f"cai{side}") == capacitors["assist"]
     assert count("vdda", "vssa") == len(units) - 2 * (3 + capacitors["assist"]) > 0
     assert {(w, l) for _, _, w, l in units} == {("11.835", "11.835")}
+
+
+def test_probed_summing_nodes_are_labelled_without_pins(built):
+    top, _ = built
+    layout = top.cell.layout()
+    texts = {shape.text.string: shape.text.trans.disp for shape in
+             top.cell.shapes(layout.layer(*tech.LABEL[tech.MET2])).each() if shape.is_text()}
+    pins = db.Region(top.cell.shapes(layout.layer(*tech.PIN[tech.MET2])))
+    for net in ("sump", "sumn"):
+        assert net in texts
+        assert not pins.interacting(db.Region(db.Box(texts[net], texts[net]).enlarged(1))), net
+    assert "outp" in texts and pins.interacting(db.Region(db.Box(texts["outp"], texts["outp"]).enlarged(1)))
 
 
 def test_the_otas_are_subcircuits(built):
