@@ -42,7 +42,7 @@ sresetn loadn vcmo p1 0 reset
 
 * ACCURACY
 * The default reltol of 1e-3, with steps of 0.1 ns growing to 0.5 ns. Against reltol 1e-4 the drift
-* at ss and 125 C moved by 0.08 mV and a run took two thirds of the time (doc/sc_integrator.md).
+* at ss and 125 C moved by 0.08 mV or less and a run took two thirds of the time (doc/sc_integrator.md).
 
 * The first reading is taken at the end of the first p1, while rst still holds the summing nodes
 * at vcmi, so that the reset switch's kick at its release is not read as drift.

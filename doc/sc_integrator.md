@@ -187,6 +187,8 @@ error of 4.535 against 4.281 %.
 
 integrator_run runs at the default reltol of 1e-3. At ss and 125 C the drift was 5.455 mV at reltol
 1e-4, 5.531 mV at 1e-3, 5.056 mV at 3e-3 and 5.154 mV at 1e-2, each run outside CI with `signoff sim`.
+Runs with the same settings did not repeat exactly: another run at 1e-4 gave 5.505 mV, and two more
+at 1e-3 gave 5.515 and 5.529 mV (the last in CI). We have not found why.
 
 ### Run time
 
