@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=src $(PYTHON)
 
-.PHONY: build rings signoff test
+.PHONY: build rings signoff symmetry test
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -15,6 +15,11 @@ build: $(VENV)/installed
 
 rings: build
 	$(RUN) -m motcap check rings build/gds/*.gds
+
+# Extracted capacitance of the integrator's p and n nets, side by side; not part of signoff.
+symmetry: build
+	signoff extract signoff/sc_integrator.toml sc_integrator
+	$(RUN) -m motcap check symmetry build/signoff/sc_integrator.extract.sc_integrator/netlists/sc_integrator.spice
 
 signoff: build rings
 	signoff run signoff/sc_integrator.toml

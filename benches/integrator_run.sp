@@ -5,24 +5,27 @@ vss vssa 0 0
 iref vdda ibias {ibias}
 vrefi vcmi 0 {vcmi}
 vrefo vcmo 0 {vcmo}
-xdut inp inn outp outn loadp loadn vcmi vcmo rst rstb ibias p1 p1b p2 p2b p2sca p2scab p2pc p2pcb vdda vssa sc_integrator
+xdut inp inn outp outn loadp loadn vcmi vcmo rst rstb ibias p1 p1b p2 p2b p2sca p2scab p2pc p2pcb p1e p1eb vdda vssa sc_integrator
 
 * CLOCK, ALL TIMES IN NS
 * Sixteen regular periods, period k starting at T = 25 (k - 1): p1 rising at T, falling at T + 11.9,
-* p2pc from T + 12.5 to T + 14.4, p2 from T + 15.0 to T + 24.4 with p2sca until T + 16.1. Edges take
-* 0.1 ns and every gap between phases is 0.5 ns. The first p1 is high from the operating point, and
+* p2pc from T + 12.5 to T + 14.4, p2 from T + 15.0 to T + 24.4 with p2sca until T + 16.6. Edges take
+* 0.1 ns and every gap between phases is 0.5 ns. p1e rises with p1 and falls at T + 11.3, 0.6 ns
+* ahead of it. The first p1 is high from the operating point, and
 * rst with it, both falling at 11.9. The sixteenth p2 falls at 399.4.
 .param hi={vdd}
 vrst rst 0 pwl(0 {hi} 11.9n {hi} 12n 0)
 vrstb rstb 0 pwl(0 0 11.9n 0 12n {hi})
 vp1 p1 0 pulse({hi} 0 11.9n 0.1n 0.1n 13n 25n)
 vp1b p1b 0 pulse(0 {hi} 11.9n 0.1n 0.1n 13n 25n)
+vp1e p1e 0 pulse({hi} 0 11.3n 0.1n 0.1n 13.6n 25n)
+vp1eb p1eb 0 pulse(0 {hi} 11.3n 0.1n 0.1n 13.6n 25n)
 vp2pc p2pc 0 pulse(0 {hi} 12.5n 0.1n 0.1n 1.8n 25n)
 vp2pcb p2pcb 0 pulse({hi} 0 12.5n 0.1n 0.1n 1.8n 25n)
 vp2 p2 0 pulse(0 {hi} 15n 0.1n 0.1n 9.3n 25n)
 vp2b p2b 0 pulse({hi} 0 15n 0.1n 0.1n 9.3n 25n)
-vp2sca p2sca 0 pulse(0 {hi} 15n 0.1n 0.1n 1n 25n)
-vp2scab p2scab 0 pulse({hi} 0 15n 0.1n 0.1n 1n 25n)
+vp2sca p2sca 0 pulse(0 {hi} 15n 0.1n 0.1n 1.5n 25n)
+vp2scab p2scab 0 pulse({hi} 0 15n 0.1n 0.1n 1.5n 25n)
 
 * INPUT
 * The periods sample +, +, -, -, -, -, +, + twice, so that the output walks from 0 to +0.5 V, back

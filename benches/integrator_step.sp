@@ -6,20 +6,21 @@ iref vdda ibias {ibias}
 vrefi vcmi 0 {vcmi}
 vrefo vcmo 0 {vcmo}
 vratio ratio 0 {cs_cint}           ; Cs/Cint as drawn, from motcap build
-xdut inp inn outp outn loadp loadn vcmi vcmo rst rstb ibias p1 p1b p2 p2b p2sca p2scab p2pc p2pcb vdda vssa sc_integrator
+xdut inp inn outp outn loadp loadn vcmi vcmo rst rstb ibias p1 p1b p2 p2b p2sca p2scab p2pc p2pcb p1e p1eb vdda vssa sc_integrator
 
 * CLOCK, ALL TIMES IN NS
 * Four steps, each sampled in its p1 and integrated in the following p2. A regular period T of 25 ns
 * has p1 rising at T, falling at T + 11.9, p2pc from T + 12.5 (t0) to T + 14.4, p2 rising at T + 15.0
-* with p2sca until T + 16.1, and p2 falling at T + 24.4. Edges take 0.1 ns and every gap between
+* with p2sca until T + 16.6, and p2 falling at T + 24.4. Edges take 0.1 ns and every gap between
 * phases is 0.5 ns, counted from the end of one edge to the start of the next. The first step is
 * regular. Steps 2 to 4 are measured: their p2 stays high for 100 ns, so they take 115.6 ns, and each
 * has the regular period's edges in the 25 ns before its t0.
 *   step    start   p1 falls   p2pc (t0)        p2               p2sca
-*   1       0       11.9       12.5 to 14.4     15.0 to 24.4     15.0 to 16.1
-*   2       25.0    36.9       37.5 to 39.4     40.0 to 140.0    40.0 to 41.1
-*   3       140.6   152.5      153.1 to 155.0   155.6 to 255.6   155.6 to 156.7
-*   4       256.2   268.1      268.7 to 270.6   271.2 to 371.2   271.2 to 272.3
+*   1       0       11.9       12.5 to 14.4     15.0 to 24.4     15.0 to 16.6
+*   2       25.0    36.9       37.5 to 39.4     40.0 to 140.0    40.0 to 41.6
+*   3       140.6   152.5      153.1 to 155.0   155.6 to 255.6   155.6 to 157.2
+*   4       256.2   268.1      268.7 to 270.6   271.2 to 371.2   271.2 to 272.8
+* p1e rises with p1 and falls 0.6 ns ahead of it, at T + 11.3, so that S3 opens first.
 * rst is high through the operating point and the first p1, and falls with it at 11.9. The p2pc and
 * p2sca pulses of steps 2 and 4 are scaled by assist, so assist=0 holds both paths low in them.
 .param hi={vdd}
@@ -39,11 +40,15 @@ vp2 p2 0 pwl(0 0 15n 0 15.1n {hi} 24.4n {hi} 24.5n 0 40n 0 40.1n {hi} 140n {hi} 
 + 155.7n {hi} 255.6n {hi} 255.7n 0 271.2n 0 271.3n {hi} 371.2n {hi} 371.3n 0)
 vp2b p2b 0 pwl(0 {hi} 15n {hi} 15.1n 0 24.4n 0 24.5n {hi} 40n {hi} 40.1n 0 140n 0 140.1n {hi} 155.6n {hi}
 + 155.7n 0 255.6n 0 255.7n {hi} 271.2n {hi} 271.3n 0 371.2n 0 371.3n {hi})
-vp2sca p2sca 0 pwl(0 0 15n 0 15.1n {hi} 16.1n {hi} 16.2n 0 40n 0 40.1n {hm} 41.1n {hm} 41.2n 0
-+ 155.6n 0 155.7n {hi} 156.7n {hi} 156.8n 0 271.2n 0 271.3n {hm} 272.3n {hm} 272.4n 0)
-vp2scab p2scab 0 pwl(0 {hi} 15n {hi} 15.1n 0 16.1n 0 16.2n {hi} 40n {hi} 40.1n {hi-hm} 41.1n {hi-hm}
-+ 41.2n {hi} 155.6n {hi} 155.7n 0 156.7n 0 156.8n {hi} 271.2n {hi} 271.3n {hi-hm}
-+ 272.3n {hi-hm} 272.4n {hi})
+vp2sca p2sca 0 pwl(0 0 15n 0 15.1n {hi} 16.6n {hi} 16.7n 0 40n 0 40.1n {hm} 41.6n {hm} 41.7n 0
++ 155.6n 0 155.7n {hi} 157.2n {hi} 157.3n 0 271.2n 0 271.3n {hm} 272.8n {hm} 272.9n 0)
+vp2scab p2scab 0 pwl(0 {hi} 15n {hi} 15.1n 0 16.6n 0 16.7n {hi} 40n {hi} 40.1n {hi-hm} 41.6n {hi-hm}
++ 41.7n {hi} 155.6n {hi} 155.7n 0 157.2n 0 157.3n {hi} 271.2n {hi} 271.3n {hi-hm}
++ 272.8n {hi-hm} 272.9n {hi})
+vp1e p1e 0 pwl(0 {hi} 11.3n {hi} 11.4n 0 25n 0 25.1n {hi} 36.3n {hi} 36.4n 0 140.6n 0 140.7n {hi} 151.9n {hi}
++ 152n 0 256.2n 0 256.3n {hi} 267.5n {hi} 267.6n 0)
+vp1eb p1eb 0 pwl(0 0 11.3n 0 11.4n {hi} 25n {hi} 25.1n 0 36.3n 0 36.4n {hi} 140.6n {hi} 140.7n 0 151.9n 0
++ 152n {hi} 256.2n {hi} 256.3n 0 267.5n 0 267.6n {hi})
 * The corners of vmark put a time point every 1 ns from each rise of p2 to t0 + 10 ns, where the
 * error is first read, so that the steps that grow to 5 ns elsewhere stay short there.
 vmark mark 0 pwl(0 0 15n 1 16n 0 17n 1 18n 0 19n 1 20n 0 21n 1 22n 0 22.5n 1 40n 0 41n 1 42n 0 43n 1

@@ -285,10 +285,11 @@ in doc/sc_integrator.md.
        At a 25 ns clock a review deck gave 5.73 % at ss and 125 C and 2.14 % at tt and 27 C.
      - high
      - integrator_step clocks at 25 ns from reset, p1 and the p2 half about 12 ns each; the locked
-       rows name the clock. The redesign that meets the row is the next issue.
-     - integrator_step at nine points: 5.31 % worst (ss, 125 C), 2.18 % at tt and 27 C; the row is
-       in signoff/pending
-     - open
+       rows name the clock. The redesign gives the auxiliary buffer a larger pair and tail, loads it
+       with smaller copy switches, and holds p2sca for 1.6 ns.
+     - integrator_step at nine points on the extracted netlist: 0.81 % worst (ff, -40 C); the four
+       attempts in doc/sc_integrator.md
+     - closed
    * - 31
      - The held output before the measured step was always positive, and with the first step
        negative the error at tt and 27 C was 1.22 % against 0.34 %.
@@ -296,17 +297,18 @@ in doc/sc_integrator.md.
      - Runs of +, +, -, - and -, -, +, + from reset, each measuring steps of both signs from its held
        outputs.
      - tests/test_integrator_step.py: a stand-in whose p side is slow only after a first step of one
-       sign, in both orders, by hand; integrator_step at nine points, where the two first steps gain
-       -1.7 and -4.0 % at ss and 125 C
-     - open
+       sign, in both orders, by hand; with the mirrored layout the two runs agree within 0.1 points
+       step for step at ss and 125 C; `make symmetry` prints the extracted pairs
+     - closed
    * - 32
      - No row read the value a step settles to, and the step gain ran from 0.452 to 0.539 against 0.5.
      - high
      - Locked row integrator_gain_error, over every step with the assist paths on, the first step
        from reset included, against the drawn Cs/Cint that the build writes for the benches.
      - tests/test_integrator_step.py: a known coefficient error at 1.99 and 2.01 % and a ratio read as
-       drawn, by hand; integrator_step, 4.75 % worst (ff, -40 C); in signoff/pending
-     - open
+       drawn, by hand; integrator_step, 1.38 % worst (ff, 125 C) after the island's couplings were
+       taken off and S3 moved to the early phase p1e
+     - closed
    * - 33
      - Cs's summing plate held at vcmo in p1 pumps common-mode charge onto the summing nodes each
        period, and the two-period bench caught it only by chance.
@@ -331,9 +333,10 @@ in doc/sc_integrator.md.
      - low
      - A second test asserts that the crossed case misses the settling row; the first stays a listed
        miss with the row motcap:cases:crossed_precharge_worse_than_off.
-     - tests/test_sc_integrator.py on the schematic at tt: 4.76 % crossed against 24.05 % with the
-       paths off. The clean integrator misses the row too until the redesign, so the second test
-       does not yet tell the two apart.
+     - tests/test_sc_integrator.py on the schematic at tt: 8.88 % crossed against 22.25 % with the
+       paths off. The redesigned integrator meets the row after extraction, but on the schematic at
+       tt it gives 1.71 %, because CA is sized with the extracted wiring, so the second test still
+       does not tell the two apart.
      - open
    * - 36
      - A copy of the cell presents about 2.5 pF a side to its driver, against the 600 fF of the
@@ -357,7 +360,8 @@ in doc/sc_integrator.md.
      - high
      - Locked row window_output_common_mode.
      - tests/test_integrator_step.py by hand (10 mV after four steps of a stand-in); integrator_step,
-       60.8 mV worst (ff, 125 C); in signoff/pending
+       37.8 mV worst (ss, 125 C), met at -40 C only; about 20 mV of it is a static error of the
+       extracted main OTA with the outputs apart at 125 C; in signoff/pending
      - open
    * - 39
      - Dividing the load's error by its own change fails after a step back to the centre.
@@ -372,5 +376,6 @@ in doc/sc_integrator.md.
      - high
      - The measured steps share transients. The study's figure is retaken at the 7.5 ns window with
        the redesign, before the main OTA is sized.
-     - .ci/run pinned to two cores; motcap study conductance at 7.5 ns, not run yet
-     - open
+     - motcap study conductance at 7.5 ns with the extracted island, 457.5 uS with the SCA path
+       (doc/conductance.md), against the pair's 727 uS at tt
+     - closed

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -63,7 +64,9 @@ def test_loop_gain_of_the_cell_is_gm_over_output_conductance(tmp_path):
 
     # Operating point of the same buffer at 1.1 V
     fingers = {name.lower(): model for name, model in re.findall(r"^X(M[NP]2_\d+) .* sky130_fd_pr__(\S+)", text, re.M)}
-    assert len(fingers) == 8
+    design = tomllib.loads((ROOT / "designs" / "aux_ota.toml").read_text())
+    assert sum(name.startswith("mn2") for name in fingers) == design["input_pair"]["fingers"]
+    assert sum(name.startswith("mp2") for name in fingers) == design["load"]["fingers"]
     sums = []
     for quantity, prefix in (("gm", "mn2"), ("gds", "mn2"), ("gds", "mp2")):
         terms = [f"@m.xdut.x{name}.msky130_fd_pr__{model}[{quantity}]" for name, model in fingers.items()

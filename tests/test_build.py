@@ -102,7 +102,9 @@ def test_failed_build_leaves_earlier_output_alone(designs, tmp_path, capsys):
 @pytest.mark.parametrize("integrating, ratio", [(2, "0.5"), (4, "0.25")])
 def test_benches_read_the_drawn_capacitor_ratio(designs, tmp_path, capsys, integrating, ratio):
     path = designs / "sc_integrator.toml"
-    path.write_text(re.sub(r"^integrating = 2\b", f"integrating = {integrating}", path.read_text(), flags=re.M))
+    text = re.sub(r"^integrating = 2\b", f"integrating = {integrating}", path.read_text(), flags=re.M)
+    # Four Cint units and Cs fill the column beside the axis, so the array takes a row more.
+    path.write_text(re.sub(r"^rows = 5\b", f"rows = {4 + integrating // 2}", text, flags=re.M))
     code, output = build(designs, tmp_path / "build", capsys)
     assert code == 0, output.err
     params = (tmp_path / "build/spice/sc_integrator.params.sp").read_text()

@@ -291,16 +291,38 @@ def test_below_every_bus_drops_to_one_pad_in_the_order_given(layout):
         assert terminal.reach.left <= terminal.drawn.left and terminal.drawn.right <= terminal.reach.right
 
 
-def test_below_units_reach_their_pads(layout):
-    drawn = build(layout, INTEGRATOR, buses="below", drops=BELOW_ORDER)
-    l2n, layer = upper_metal_nets(drawn.cell)
+def plate_nets(cell):
+    """(LayoutToNetlist, {spec: layer}) of met2 to met4, with a via3 on a capm joining met4 to the capm alone."""
+    layout = cell.layout()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layer = {spec: l2n.make_polygon_layer(layout.layer(*spec), str(spec))
+             for spec in (tech.MET2, tech.VIA2, tech.MET3, tech.VIA3, tech.MET4, tech.CAPM)}
+    plain, on_plate = layer[tech.VIA3] - layer[tech.CAPM], layer[tech.VIA3] & layer[tech.CAPM]
+    l2n.register(plain, "via3_plain")
+    l2n.register(on_plate, "via3_plate")
+    for spec in (tech.MET2, tech.MET3, tech.MET4, tech.CAPM):
+        l2n.connect(layer[spec])
+    for low, via, high in ((layer[tech.MET2], layer[tech.VIA2], layer[tech.MET3]), (layer[tech.MET3], plain, layer[tech.MET4]),
+                           (layer[tech.CAPM], on_plate, layer[tech.MET4])):
+        l2n.connect(low, via)
+        l2n.connect(via, high)
+    l2n.extract_netlist()
+    return l2n, layer
+
+
+def assert_units_reach_their_pads(drawn):
+    l2n, layer = plate_nets(drawn.cell)
     net_of = {terminal.net: l2n.probe_net(layer[tech.MET4], terminal.drawn.center()) for terminal in drawn.terminals}
-    assert len({id(net) for net in net_of.values()}) == len(net_of)
+    assert len({net.cluster_id for net in net_of.values()}) == len(net_of)
     for device in drawn.devices:
         point = db.DPoint(device.x, device.y)
-        # The top plate is the met4 cover over the unit; the bottom plate is the met3 under it.
-        assert l2n.probe_net(layer[tech.MET4], point).cluster_id == net_of[device.top].cluster_id, device.name
+        # The top plate is the capm under the unit's met4 cover; the bottom plate is the met3 under it.
+        assert l2n.probe_net(layer[tech.CAPM], point).cluster_id == net_of[device.top].cluster_id, device.name
         assert l2n.probe_net(layer[tech.MET3], point).cluster_id == net_of[device.bottom].cluster_id, device.name
+
+
+def test_below_units_reach_their_pads(layout):
+    assert_units_reach_their_pads(build(layout, INTEGRATOR, buses="below", drops=BELOW_ORDER))
 
 
 @pytest.mark.parametrize("groups", CASES[:2] + [pytest.param(INTEGRATOR, id="integrator")])
@@ -338,3 +360,85 @@ def test_below_with_no_room_for_the_drops_fails(layout):
     # Units 1 um wide are narrower than a pad, so no drop fits under them.
     with pytest.raises(SizeError, match="drops need more room under the units"):
         build(layout, INTEGRATOR, 1.0, 1.0, buses="below")
+
+
+# MIRRORED HALVES
+HALF = [("ca_p", "ap", "bp", 3), ("cs_p", "sp", "xp", 1), ("cint_p", "vgp", "outp", 2)]
+PARTNER = {"ca_p": "ca_n", "ap": "an", "bp": "bn", "cs_p": "cs_n", "sp": "sn", "xp": "xn",
+           "cint_p": "cint_n", "vgp": "vgn", "outp": "outn"}
+CELLS = [["ca_p", "cint_p"], ["ca_p", "cs_p"], ["ca_p", "cint_p"], [None, None]]
+HALF_ORDER = ["sp", "vgp", "ap", "xp", "outp", "bp", "dtop", "dbot", "bn", "outn", "xn", "an", "vgn", "sn"]
+
+
+def mirrored(layout, **options):
+    from motcap.primitives.mim_array import mirrored_array
+    arguments = {"cells": CELLS, "drops": HALF_ORDER, **options}
+    return mirrored_array(layout, "mim", UNIT, UNIT, HALF, DUMMY, PARTNER, arguments.pop("cells"), **arguments)
+
+
+def test_mirrored_halves_face_each_other(layout):
+    drawn = mirrored(layout)
+    units = [device for device in drawn.devices if not device.dummy]
+    axis = sum(device.x for device in drawn.devices) / len(drawn.devices)
+    for device in units:
+        group = re.match(r"(.*)_\d+$", device.name).group(1)
+        if group.endswith("_p"):
+            partner = [other for other in units if other.name.startswith(PARTNER[group] + "_")
+                       and other.x == pytest.approx(2 * axis - device.x, abs=tech.GRID) and other.y == pytest.approx(device.y)]
+            assert len(partner) == 1 and (partner[0].top, partner[0].bottom) == (PARTNER[device.top], PARTNER[device.bottom])
+            assert device.x < axis
+    assert len(units) == 2 * sum(count for *_, count in HALF)
+
+
+def test_mirrored_metal_is_symmetric_but_for_the_dummy_drops(layout):
+    drawn = mirrored(layout)
+    axis = drawn.bbox().center().x
+    flip = db.DTrans(db.DTrans.M90, db.DVector(2 * axis, 0)).to_itype(tech.DBU)
+    pads = db.Region([db.Box(terminal.drawn.to_itype(tech.DBU)) for terminal in drawn.terminals if terminal.net in DUMMY])
+    for spec in (tech.CAPM, tech.MET3, tech.MET4, tech.VIA2, tech.VIA3):
+        region = db.Region(drawn.cell.begin_shapes_rec(drawn.cell.layout().layer(*spec))).merged()
+        odd = (region ^ region.transformed(flip)) - pads.sized(int(4 / tech.DBU))
+        assert odd.area() == 0, spec
+
+
+def test_mirrored_drops_keep_their_order_and_reach_their_units(layout):
+    drawn = mirrored(layout)
+    pads = sorted(drawn.terminals, key=lambda terminal: terminal.drawn.center().x)
+    assert [terminal.net for terminal in pads] == HALF_ORDER
+    assert_units_reach_their_pads(drawn)
+
+
+def test_mirrored_stack_sets_the_bus_order(layout):
+    stack = (["sp", "vgp", "dtop", "ap"], ["dbot", "bp", "xp", "outp"])
+    drawn = mirrored(layout, stack=stack)
+    l2n, layer = plate_nets(drawn.cell)
+    heights = {}
+    for terminal in drawn.terminals:
+        net = l2n.probe_net(layer[tech.MET4], terminal.drawn.center())
+        for spec in (tech.MET4, tech.MET3):
+            for polygon in l2n.shapes_of_net(net, layer[spec], True).each():
+                box = polygon.bbox().to_dtype(tech.DBU)
+                if box.width() > 3 * UNIT and box.top < drawn.bbox().top - UNIT:   # a bus along the array
+                    heights.setdefault((spec, terminal.net), box.center().y)
+    for spec, nets in ((tech.MET4, stack[0]), (tech.MET3, stack[1])):
+        found = [heights[spec, net] for net in nets]
+        assert found == sorted(found, reverse=True), spec
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"cells": [["ca_p", "cint_p"], ["ca_p", "cs_p"], ["ca_p", None], [None, None]]}, "cells place 1 units of 'cint_p'"),
+    ({"cells": [["ca_p", "cint_p"], ["nokit_group", "cs_p"], ["ca_p", "cint_p"], [None, None]]}, "which is not a group"),
+    ({"cells": [["ca_p", "cint_p"], ["ca_p"]]}, "is not a list of rows of equal length"),
+    ({"drops": HALF_ORDER[::-1]}, "is not the left half's plates with 'dtop'"),
+    ({"stack": (["sp", "vgp", "ap"], ["dbot", "bp", "xp", "outp"])}, "is not the left half's top nets"),
+])
+def test_mirrored_bad_options_fail(layout, options, message):
+    with pytest.raises(SizeError, match=re.escape(message)):
+        mirrored(layout, **options)
+
+
+def test_mirrored_without_a_partner_fails(layout):
+    from motcap.primitives.mim_array import mirrored_array
+    partner = {key: value for key, value in PARTNER.items() if key != "outp"}
+    with pytest.raises(SizeError, match="mirror gives no partner for outp"):
+        mirrored_array(layout, "mim", UNIT, UNIT, HALF, DUMMY, partner, CELLS, drops=HALF_ORDER)

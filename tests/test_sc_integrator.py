@@ -126,10 +126,94 @@ def crossed(tmp_path_factory):
 
 
 @pytest.mark.xfail(strict=False, reason="listed miss: with the PC outputs crossed the SCA path still carries the "
-                   "output, so at tt the error is 4.76 % against 24.05 % with both paths off")
+                   "output, so at tt the error is 8.88 % against 22.25 % with both paths off")
 def test_crossed_precharge_is_worse_than_no_assistance(crossed):
     assert crossed["settling_error_pct"] > crossed["settling_error_off_pct"]
 
 
 def test_crossed_precharge_fails_the_settling_row(crossed):
     assert crossed["settling_error_pct"] > 1
+
+
+# EARLY PHASE
+def source(deck, name):
+    """The text of a source's value, continuation lines joined."""
+    lines = deck.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[:1] == [name])
+    text = lines[start]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        text += " " + line[1:]
+    return text
+
+
+def pwl_edges(deck, name):
+    """(start, end, level after) of every change of a PWL source at the levels 0 and {hi}, in ns."""
+    points = re.findall(r"(\d+(?:\.\d+)?)n? +(\{hi\}|0)(?=[ )])", source(deck, name).split("pwl(", 1)[1])
+    values = [(float(time), 1 if level == "{hi}" else 0) for time, level in points]
+    return [(a[0], b[0], b[1]) for a, b in zip(values, values[1:]) if a[1] != b[1]]
+
+
+def falls(edges):
+    return [(start, end) for start, end, level in edges if level == 0]
+
+
+def rises(edges):
+    return [start for start, end, level in edges if level == 1]
+
+
+def test_step_bench_opens_s3_before_s1_in_every_period():
+    deck = (ROOT / "benches/integrator_step.sp").read_text()
+    p1, early = pwl_edges(deck, "vp1"), pwl_edges(deck, "vp1e")
+    assert len(falls(p1)) == len(falls(early)) == 4
+    for (early_start, early_end), (start, _) in zip(falls(early), falls(p1)):
+        assert start - early_end >= 0.5 - 1e-9 and start - early_end < 1.0, (early_end, start)
+    assert rises(early) == rises(p1)
+    complement = pwl_edges(deck, "vp1eb")
+    assert [(start, end, 1 - level) for start, end, level in complement] == early
+
+
+def test_run_bench_opens_s3_before_s1_in_every_period():
+    deck = (ROOT / "benches/integrator_run.sp").read_text()
+    pulse = lambda name: [float(value.rstrip("n")) for value in re.search(r"pulse\(([^)]*)\)", source(deck, name)).group(1).split()[2:]]
+    delay, rise, fall, width, period = pulse("vp1")
+    early = pulse("vp1e")
+    assert early[4] == period and early[1] == rise and early[2] == fall
+    assert delay - (early[0] + fall) >= 0.5 - 1e-9
+    assert early[0] + fall + early[3] == pytest.approx(delay + fall + width)   # both rise again together
+    assert pulse("vp1eb") == early
+
+
+@pytest.mark.parametrize("deck", ["benches/integrator_step.sp", "benches/integrator_run.sp"])
+def test_benches_drive_every_port(deck):
+    from motcap.blocks.sc_integrator import PORTS
+    text = (ROOT / deck).read_text()
+    line = next(line for line in text.splitlines() if line.startswith("xdut "))
+    assert line.split()[1:-1] == PORTS
+    for port in ("p1e", "p1eb"):
+        assert re.search(rf"^v\S+ {port} 0 ", text, re.M), port
+
+
+# PLACEMENT
+def test_placement_keeps_ca_off_the_island():
+    from motcap.blocks.sc_integrator import placement
+    cells = placement({"rows": 5, "sampling": 1, "integrating": 2, "assist": 6})
+    inner = [row[1] for row in cells]
+    assert inner[:3] == ["cintp", "csp", "cintp"] and inner[3] is None and inner[4] == "cap"
+    assert [row[0] for row in cells] == ["cap"] * 5
+
+
+@pytest.mark.parametrize("assist, rows", [(8, 5), (6, 3)])
+def test_placement_that_does_not_fit_fails(assist, rows):
+    from motcap.blocks.sc_integrator import placement
+    from motcap.primitives.mosfet import SizeError
+    with pytest.raises(SizeError, match="do not fit two columns"):
+        placement({"rows": rows, "sampling": 1, "integrating": 2, "assist": assist})
+
+
+def test_partner_nets():
+    from motcap.blocks.sc_integrator import partner
+    assert [partner(net) for net in ("sump", "csbn", "inp", "auxbiasn", "xota_fp", "xota_s3", "xauxp_tail")] == \
+        ["sumn", "csbp", "inn", "auxbiasp", "xota_fn", "xota_s1", "xauxn_tail"]
+    assert [partner(net) for net in ("vcmo", "p1e", "xota_vbp", "vdda")] == ["vcmo", "p1e", "xota_vbp", "vdda"]

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from motcap import tech
 from motcap.blocks import aux_ota, fc_ota, sc_integrator, switch_tg
-from motcap.checks import rings
+from motcap.checks import rings, symmetry
 from motcap.design import Design, DesignError
 from motcap.primitives.mosfet import SizeError
 from motcap.route import RouteError
@@ -97,6 +97,10 @@ def check_rings(arguments):
     return rings.run(arguments.files)
 
 
+def check_symmetry(arguments):
+    return symmetry.run(arguments.netlist, arguments.limit_pct, arguments.floor_ff)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="motcap")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -125,6 +129,11 @@ def main(argv=None):
     ring_check = checks.add_parser("rings", help="every transistor group inside a closed, contacted tap ring of its type")
     ring_check.add_argument("files", nargs="+", metavar="FILE.gds")
     ring_check.set_defaults(run=check_rings)
+    symmetry_check = checks.add_parser("symmetry", help="extracted capacitance of the integrator's mirrored nets")
+    symmetry_check.add_argument("netlist", metavar="NETLIST")
+    symmetry_check.add_argument("--limit-pct", type=float, default=symmetry.LIMIT_PCT, help="percent of the larger side")
+    symmetry_check.add_argument("--floor-ff", type=float, default=symmetry.FLOOR_FF, help="differences up to it always pass")
+    symmetry_check.set_defaults(run=check_symmetry)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0

@@ -16,6 +16,7 @@ ITEM_GAP = 1.0
 COLUMN_SEARCH = 40     # slots beyond the outermost stub that a column may move to
 SUPPLY_STUB_PITCH = 4  # slots between the stubs of one supply bus
 LANDING_LENGTH = 0.72  # a lone met3 pad of stub width meets m3.6 (0.24 um2)
+SPACED_SLOTS = 2       # free slots either side of a spaced net's column
 
 
 class RouteError(RuntimeError):
@@ -63,6 +64,15 @@ def side_by_side(*drawn, gap=ITEM_GAP, dy=0.0):
         items.append(Placement(item, dx, tech.snap(dy - box.bottom), tech.snap(x), tech.snap(x + width)))
         x += width + gap
     return items
+
+
+def mirrored(layout, drawn, name):
+    """drawn in mirror image about x = 0, in a cell of its own."""
+    cell = layout.create_cell(name)
+    cell.insert(db.DCellInstArray(drawn.cell.cell_index(), db.DTrans(db.DTrans.M90)))
+    flip = lambda box: db.DBox(-box.right, box.bottom, -box.left, box.top)
+    terminals = [replace(terminal, drawn=flip(terminal.drawn), reach=flip(terminal.reach)) for terminal in drawn.terminals]
+    return Drawn(cell, terminals, [device.mirrored() for device in drawn.devices], nwell=drawn.nwell)
 
 
 def renamed(rows, net, device):
@@ -135,11 +145,18 @@ class Slots:
     def take(self, slot, levels):
         self.used.setdefault(slot, set()).update(levels)
 
-    def nearest(self, centre, low, high, levels):
-        """The free slot in low..high nearest to centre (an x in um)."""
+    def nearest(self, centre, low, high, levels, mirrored=None, clear=0):
+        """The free slot in low..high nearest to centre (an x in um), with clear free slots either side.
+        mirrored: (low, high) that the slot's mirror image about x = 0 must also lie in and be free,
+        for a partner on the other side."""
         order = sorted(range(low, high + 1), key=lambda slot: (abs(slot_x(slot) - centre), abs(slot)))
+        free = lambda slot: all(self.free(near, levels) for near in range(slot - clear, slot + clear + 1))
         for slot in order:
-            if self.free(slot, levels):
+            if not free(slot):
+                continue
+            if mirrored is None:
+                return slot
+            if abs(slot) > clear and mirrored[0] <= -slot <= mirrored[1] and free(-slot):
                 return slot
         return None
 
@@ -153,7 +170,21 @@ def via3(cell, x, y, pads):
         draw.centred(cell, tech.MET4, x, y, tech.STUB_WIDTH, tech.STUB_WIDTH)
 
 
-def assemble(layout, name, rows, ports, inner=()):
+def partner_of(terminal, terminals, mirror):
+    """The terminal that is terminal's mirror image about x = 0 on the partner net, or None."""
+    if mirror is None:
+        return None
+    net = mirror.get(terminal.net, terminal.net)
+    centre = terminal.drawn.center()
+    for other in terminals:
+        if (other is not terminal and other.net == net and other.layer == terminal.layer and other.down == terminal.down
+                and abs(other.drawn.center().x + centre.x) < 1e-3 and abs(other.drawn.center().y - centre.y) < 1e-3
+                and abs(other.drawn.width() - terminal.drawn.width()) < 1e-3):
+            return other
+    return None
+
+
+def assemble(layout, name, rows, ports, inner=(), mirror=None, spaced=()):
     """Place rows bottom to top, ring each, and route every net. Returns the top cell's Drawn.
 
     Ports get a label and a pin shape; inner nets that benches probe get a label alone.
@@ -161,39 +192,71 @@ def assemble(layout, name, rows, ports, inner=()):
     Every terminal rises on a met3 stub to a met2 track in the channel above its row. A net that
     has terminals in more than one row joins its tracks through a met3 column. Stubs and columns
     share one grid of vertical slots, and no two of them overlap in a slot.
+
+    mirror maps each net of one half to its partner in the other. A terminal whose mirror image
+    about x = 0 lies on the partner net then gets the mirror image of its stub, and partner nets get
+    mirrored columns and the same track in every channel, so the halves are wired alike.
+
+    Nets in spaced keep the slots beside their columns and the tracks beside their own free, which
+    takes most of their coupling to other nets off them.
     """
     top = layout.create_cell(name)
     built = [_build_row(layout, name, row) for row in rows]
     supplies = {row.body for row in rows}
     slots = Slots()
+    partner_net = (lambda net: mirror.get(net, net)) if mirror is not None else (lambda net: None)
 
     # STUBS
     stubs = []
     for index, row in enumerate(built):
         levels = {2 * index, 2 * index + 1}
         order = sorted(row.terminals, key=lambda terminal: (terminal.reach.width(), terminal.reach.center().x))
+        placed = set()
         for terminal in order:
+            if id(terminal) in placed:
+                continue
             low, high = slot_range(terminal.reach.left + SLOT_MARGIN, terminal.reach.right - SLOT_MARGIN)
             # A stub that drops runs below its row's content, so only the channel below is taken.
             channel, needs = (index - 1, {2 * index - 1}) if terminal.down else (index, levels)
             if channel < 0:
                 raise RouteError(f"{name}: {terminal.net} in row {rows[index].name} has no channel below")
-            slot = slots.nearest(terminal.drawn.center().x, low, high, needs)
+            partner = partner_of(terminal, row.terminals, mirror)
+            slot = None
+            if partner is not None:
+                mirrored = slot_range(partner.reach.left + SLOT_MARGIN, partner.reach.right - SLOT_MARGIN)
+                slot = slots.nearest(terminal.drawn.center().x, low, high, needs, mirrored)
+            if slot is not None:
+                slots.take(-slot, needs)
+                stubs.append(Stub(partner.net, channel, -slot, partner, index))
+                placed.add(id(partner))
+            else:
+                slot = slots.nearest(terminal.drawn.center().x, low, high, needs)
             if slot is None:
                 raise RouteError(f"{name}: no free slot for {terminal.net} in row {rows[index].name}")
             slots.take(slot, needs)
             stubs.append(Stub(terminal.net, channel, slot, terminal, index))
 
         # A supply bus also rises at spaced free slots along its length, because one via stack
-        # and track left the sinks 6.5 mV above their reference at 240 uA.
+        # and track left the sinks 6.5 mV above their reference at 240 uA. With a mirror the slots
+        # are taken in mirrored pairs, nearest the middle first.
         for stub in [stub for stub in stubs if stub.home == index and stub.net in supplies]:
             if stub.terminal.layer != tech.MET2:
                 continue
             drawn = stub.terminal.drawn
             taken = [stub.slot]
             low, high = slot_range(drawn.left + SLOT_MARGIN, drawn.right - SLOT_MARGIN)
+            apart = lambda slot: min(abs(slot - other) for other in taken) >= SUPPLY_STUB_PITCH
+            if mirror is not None and low == -high:
+                for slot in range(0, high + 1):
+                    pair = {slot, -slot}
+                    if all(apart(one) and slots.free(one, levels) for one in pair) and (slot == 0 or 2 * slot >= SUPPLY_STUB_PITCH):
+                        for one in sorted(pair):
+                            slots.take(one, levels)
+                            taken.append(one)
+                            stubs.append(Stub(stub.net, index, one, stub.terminal, index))
+                continue
             for slot in range(low, high + 1):
-                if min(abs(slot - other) for other in taken) >= SUPPLY_STUB_PITCH and slots.free(slot, levels):
+                if apart(slot) and slots.free(slot, levels):
                     slots.take(slot, levels)
                     taken.append(slot)
                     stubs.append(Stub(stub.net, index, slot, stub.terminal, index))
@@ -216,21 +279,36 @@ def assemble(layout, name, rows, ports, inner=()):
         rows_of.setdefault(stub.net, set()).add(stub.row)
     columns = []   # (net, slot, low row, high row)
     widest = max(max(abs(row.bbox().left), abs(row.bbox().right)) for row in built)   # dense rows leave room only outside
+    done = set()
     for net in sorted(rows_of, key=lambda net: -(max(rows_of[net]) - min(rows_of[net]))):
         low, high = min(rows_of[net]), max(rows_of[net])
-        if low == high:
+        if low == high or net in done:
             continue
         levels = set(range(2 * low + 1, 2 * high + 2))
         xs = [slot_x(stub.slot) for stub in stubs if stub.net == net]
         span = int(max(max(abs(x) for x in xs), widest) / tech.SLOT_PITCH) + COLUMN_SEARCH
         # Supplies get a column at each end of their stubs as well as in the middle.
         centres = [min(xs), sum(xs) / len(xs), max(xs)] if net in supplies else [sum(xs) / len(xs)]
+        # A partner net takes the mirror image of this net's column, about the middle of the two.
+        partner = partner_net(net)
+        paired = partner not in (None, net) and partner in rows_of and rows_of[partner] == rows_of[net]
+        if paired:
+            others = [slot_x(stub.slot) for stub in stubs if stub.net == partner]
+            centres = [(sum(xs) / len(xs) - sum(others) / len(others)) / 2]
         for centre in centres:
-            slot = slots.nearest(centre, -span, span, levels)
+            slot = slots.nearest(centre, -span, span, levels, (-span, span) if paired else None,
+                                 clear=SPACED_SLOTS if net in spaced else 0)
             if slot is None:
                 raise RouteError(f"{name}: no free slot for the column of {net}")
-            slots.take(slot, levels)
+            chosen = [slot, -slot] if paired else [slot]
+            for one in chosen:
+                for near in (range(one - SPACED_SLOTS, one + SPACED_SLOTS + 1) if net in spaced else [one]):
+                    slots.take(near, levels)
             columns.append((net, slot, low, high))
+            if paired:
+                columns.append((partner, -slot, low, high))
+        if paired:
+            done.add(partner)
 
     # TRACKS
     tracks = []   # per channel: {net: (track index, low slot, high slot)}
@@ -242,15 +320,30 @@ def assemble(layout, name, rows, ports, inner=()):
         for net, slot, low, high in columns:
             if net in spans:
                 spans[net].append(slot)
-        placed, ends = {}, []
+        placed, taken = {}, []   # taken: per track, the slot ranges it carries
+        fits = lambda number, first, last: number >= len(taken) or all(last < low or high < first for low, high in taken[number])
         for net in sorted(spans, key=lambda net: (min(spans[net]), net)):
+            if net in placed:
+                continue
             first, last = min(spans[net]), max(spans[net])
-            track = next((number for number, end in enumerate(ends) if end < first), len(ends))
-            if track == len(ends):
-                ends.append(last)
-            else:
-                ends[track] = last
-            placed[net] = (track, first, last)
+            # A partner net whose span is this one's mirror image gets the same track.
+            partner = partner_net(net)
+            wanted = [(net, first, last)]
+            if partner not in (None, net) and partner in spans and partner not in placed:
+                low, high = min(spans[partner]), max(spans[partner])
+                if high < first or last < low:
+                    wanted.append((partner, low, high))
+            around = (-1, 0, 1) if net in spaced else (0,)
+            track = next(number for number in range(len(taken) + 2)
+                         if all(fits(number + step, low - abs(step), high + abs(step))
+                                for _, low, high in wanted for step in around if number + step >= 0))
+            while track + 1 >= len(taken):
+                taken.append([])
+            for one, low, high in wanted:
+                for step in around:
+                    if track + step >= 0:
+                        taken[track + step].append((low - abs(step), high + abs(step)))
+                placed[one] = (track, low, high)
         tracks.append(placed)
 
     # VERTICAL PLACEMENT

@@ -8,7 +8,7 @@
 * draws tcur1 before 12.5 ns, tcur2 up to 37.5 ns and tcur3 after.
 .param tdev12=0 tdev13=0 tdev14=0 tdev22=0 tdev23=0 tdev24=0 tdev32=0 tdev33=0 tdev34=0
 .param tpeak=0 tload=3n tcur1=0 tcur2=0 tcur3=0
-.subckt sc_integrator inp inn outp outn loadp loadn vcmi vcmo rst rstb ibias p1 p1b p2 p2b p2sca p2scab p2pc p2pcb vdda vssa
+.subckt sc_integrator inp inn outp outn loadp loadn vcmi vcmo rst rstb ibias p1 p1b p2 p2b p2sca p2scab p2pc p2pcb p1e p1eb vdda vssa
 rbias ibias vssa 10k
 .param dev2={assist < 0.5 ? tdev32 : (first > 0 ? tdev12 : tdev22)}
 .param dev3={assist < 0.5 ? tdev33 : (first > 0 ? tdev13 : tdev23)}

@@ -5,12 +5,13 @@ from pathlib import Path
 from motcap import route
 from motcap.blocks import aux_ota, fc_ota
 from motcap.design import Design
-from motcap.primitives.mim_array import mim_array
+from motcap.primitives.mim_array import mirrored_array
+from motcap.primitives.mosfet import SizeError
 from motcap.primitives.switch import transmission_gate
 
 NAME = "sc_integrator"
 PORTS = ["inp", "inn", "outp", "outn", "loadp", "loadn", "vcmi", "vcmo", "rst", "rstb", "ibias",
-         "p1", "p1b", "p2", "p2b", "p2sca", "p2scab", "p2pc", "p2pcb", "vdda", "vssa"]
+         "p1", "p1b", "p2", "p2b", "p2sca", "p2scab", "p2pc", "p2pcb", "p1e", "p1eb", "vdda", "vssa"]
 CLASSES = ("sample", "reference", "summing", "reset", "copy", "assist_output", "assist_reference", "precharge", "load")
 
 # Each side's switches: name, nodes, phase, class. Nets ending in _ are completed with the side (p, n);
@@ -18,7 +19,7 @@ CLASSES = ("sample", "reference", "summing", "reset", "copy", "assist_output", "
 SWITCHES = [
     ("S1", "in_", "csa_", "p1", "sample"),          # samples the input onto Cs
     ("S2", "csa_", "vcmo", "p2", "reference"),      # Cs input plate to vcmo, which steps the charge over
-    ("S3", "csb_", "vcmi", "p1", "reference"),      # Cs summing plate to vcmi while sampling
+    ("S3", "csb_", "vcmi", "p1e", "reference"),     # Cs summing plate to vcmi; opens first, so S1's charge goes to the input
     ("S4", "csb_", "sum_", "p2", "summing"),        # Cs onto the summing node
     ("S5", "sum_", "vcmi", "rst", "reset"),
     ("S6", "out_", "vcmo", "rst", "reset"),
@@ -35,9 +36,12 @@ NMOS_ROWS = {"nmos_bias": ("S9", "S10"), "nmos_main": ("S1", "S2", "S3", "S4", "
              "input": ("S7", "S8")}
 PMOS_ROWS = {"pmos_bias": ("S9", "S10"), "pmos_main": ("S1", "S2", "S3", "S4", "S5", "S6", "S11", "S12"),
              "pmos_cascode": ("S7", "S8")}
-AUX_ROWS = {"nmos_bias": "nmos", "pmos_bias": "pmos"}
+# Which items of the auxiliary OTAs' rows go into which row: its tail mirror (item 0 of its NMOS row)
+# beside the main OTA's input pair, its pair beside the main OTA's bias, so that no row is much wider.
+AUX_ROWS = {"input": [("nmos", 0)], "nmos_bias": [("nmos", 1)], "pmos_bias": [("pmos", 0)]}
 DUMMY = ("vdda", "vssa")        # dummy units' top and bottom plates, a supply decoupling capacitor
 PROBED = ("sump", "sumn")     # labelled in the top cell, so that integrator_run reaches them in any extraction
+SPACED = ("sump", "sumn", "csbp", "csbn")   # the summing islands, routed clear of other nets
 OTA_ROWS = ("nmos_bias", "nmos_main", "input", "pmos_cascode", "pmos_main", "pmos_bias")
 
 
@@ -54,6 +58,41 @@ def drop_order():
     """The array's bus nets left to right where they drop below it: the p side left, the n side right in mirror order."""
     plates = ["csb", "sum", "cao", "csa", "out", "cai"]
     return [f"{net}p" for net in plates] + list(DUMMY) + [f"{net}n" for net in reversed(plates)]
+
+
+def mirror_net(net):
+    """The n side's name of a p side's net or group."""
+    return f"{net[:-1]}n" if net.endswith("p") else net
+
+
+def partner(net):
+    """The net's partner in the other half of the integrator, or the net itself."""
+    sides = {"p": "n", "n": "p"}
+    if net[:-1] in ("in", "out", "load", "sum", "csa", "csb", "cao", "cai", "aux", "auxbias") and net[-1] in sides:
+        return net[:-1] + sides[net[-1]]
+    if net.startswith(("xauxp_", "xauxn_")):
+        return f"xaux{sides[net[4]]}_{net[6:]}"
+    if net.startswith("xota_"):
+        inner = {**fc_ota.MIRROR, **{value: key for key, value in fc_ota.MIRROR.items()}}
+        name = net[5:]
+        return f"xota_{inner[name]}" if name in inner else net
+    return net
+
+
+def placement(size):
+    """The left half's core, lowest row first. The column beside the axis holds Cs between the Cint
+    units at its foot, then a dummy where there is room, then CA; CA fills the outer column first. The
+    dummy and the channel order keep CA's tracks off the summing island's."""
+    rows, sampling, integrating, assist = size["rows"], size["sampling"], size["integrating"], size["assist"]
+    block = ["cintp"] * (integrating // 2) + ["csp"] * sampling + ["cintp"] * (integrating - integrating // 2)
+    outer = ["cap"] * min(assist, rows) + [None] * (rows - min(assist, rows))
+    left = assist - outer.count("cap")
+    inner = block + ([None] if len(block) + 1 + left <= rows else []) + ["cap"] * left
+    if len(inner) > rows:
+        raise SizeError(f"{NAME}: {sampling} units of Cs, {integrating} of Cint and {assist} of CA "
+                        f"do not fit two columns of {rows}")
+    inner += [None] * (rows - len(inner))
+    return [[outer[row], inner[row]] for row in range(rows)]
 
 
 def read(design):
@@ -124,13 +163,14 @@ def build(layout, design):
             halves[number, side] = (lower, upper)
 
     # CAPACITORS
-    groups = []
-    for side in "pn":
-        groups += [(f"cs{side}", f"csb{side}", f"csa{side}", size["sampling"]),
-                   (f"cint{side}", f"sum{side}", f"out{side}", size["integrating"]),
-                   (f"ca{side}", f"cao{side}", f"cai{side}", size["assist"])]
-    capacitors = mim_array(layout, f"{NAME}_capacitors", *size["unit"], groups, DUMMY, rows=size["rows"],
-                           buses="below", drops=drop_order())
+    # Buses below the array, from it outward. The dummy bus keeps CA's away from Cs's summing plate
+    # and from the summing node, which are one island in p2.
+    stack = (["csbp", "sump", "vdda", "caop"], ["vssa", "caip", "csap", "outp"])
+    groups = [("cap", "caop", "caip", size["assist"]), ("csp", "csbp", "csap", size["sampling"]),
+              ("cintp", "sump", "outp", size["integrating"])]
+    names = {net: mirror_net(net) for group in groups for net in group[:3]}
+    capacitors = mirrored_array(layout, f"{NAME}_capacitors", *size["unit"], groups, DUMMY, names, placement(size),
+                                drops=drop_order(), stack=stack)
 
     # ROWS
     # The p side sits left of the main OTA and the n side right, in mirror order, so the halves match.
@@ -138,19 +178,23 @@ def build(layout, design):
         drawn = left + [place.drawn for place in row.items] + right
         return route.Row(row.name, row.ring, row.body, route.side_by_side(*drawn))
 
+    # The n side's items are mirror images of the p side's, so that the router can wire the halves alike.
     rows = []
     for row in (ota[name] for name in OTA_ROWS):
         half = 0 if row.name in NMOS_ROWS else 1
         numbers = NMOS_ROWS.get(row.name) or PMOS_ROWS[row.name]
         left = [halves[number, "p"][half] for number in numbers]
-        right = [halves[number, "n"][half] for number in reversed(numbers)]
-        if row.name in AUX_ROWS:
-            left += [place.drawn for place in aux["p"][AUX_ROWS[row.name]].items]
-            right = [place.drawn for place in reversed(aux["n"][AUX_ROWS[row.name]].items)] + right
+        right = [route.mirrored(layout, halves[number, "n"][half], f"{NAME}_{number.lower()}n_{half}_mirrored")
+                 for number in reversed(numbers)]
+        for name, number in AUX_ROWS.get(row.name, []):
+            left.append(aux["p"][name].items[number].drawn)
+            right.insert(0, route.mirrored(layout, aux["n"][name].items[number].drawn, f"{NAME}_auxn_{name}_{number}_mirrored"))
         rows.append(around(row, left, right))
     # The array has no device in the substrate, so its row has no ring.
     rows.append(route.Row("capacitors", None, "vssa", route.side_by_side(capacitors), crossable=False))
-    top = route.assemble(layout, NAME, rows, PORTS, inner=PROBED)
+    nets = {terminal.net for row in rows for place in row.items for terminal in place.drawn.terminals}
+    top = route.assemble(layout, NAME, rows, PORTS, inner=PROBED, mirror={net: partner(net) for net in nets},
+                         spaced=SPACED)
 
     # SCHEMATIC
     # The OTAs are subcircuits of their own cells, so LVS flattens them to match the drawn cell.

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import klayout.db as db
 
@@ -199,15 +199,100 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="
     order = list(drops) if drops is not None else top_nets + bottom_nets
     if buses == "below" and sorted(order) != sorted(top_nets + bottom_nets):
         raise SizeError(f"{name}: drops = {order!r} is not every bus net once")
+    core = place(counts, core_rows, core_cols, _ceil(w + Channel(core_rows + 1, pitch).width), _row_pitch(l))
+    return _draw(layout, name, w, l, groups, dummy, core, core_rows, core_cols, pitch, buses, order)
 
+
+
+def mirrored_array(layout, name, w, l, groups, dummy, mirror, cells, space=SPACE, drops=None, stack=None):
+    """Two halves in mirror image about a vertical axis, each with its buses below it.
+
+    groups are the left half's, placed as cells gives them: a list of rows, lowest first, each a list
+    of group names or None for a dummy, left to right. The right half holds the same groups with every
+    name and net changed by mirror, so each unit of one half faces its partner with alike wiring. The
+    dummy buses of both halves meet on the axis. drops lists every bus net left to right: the left
+    half's plates with the dummy top net, then the right half's with the dummy bottom net. stack gives
+    the left half's top nets and bottom nets, dummies included, in the order of their buses from the
+    array outward (default: the groups' order, then the dummy).
+    """
+    groups = check_inputs(name, w, l, groups, dummy)
+    missing = [key for group in groups for key in (group.name, group.top, group.bottom) if key not in mirror]
+    if missing:
+        raise SizeError(f"{name}: mirror gives no partner for {', '.join(missing)}")
+    right = [CapacitorGroup(mirror[group.name], mirror[group.top], mirror[group.bottom], group.count) for group in groups]
+    check_inputs(name, w, l, groups + right, dummy)
+    if (not isinstance(space, (int, float)) or isinstance(space, bool) or not tech.on_grid(space)
+            or space < SPACE - 1e-9):
+        raise SizeError(f"{name}: space = {space!r} is not a size on the {tech.GRID} um grid of at least {SPACE} um")
+
+    # PLACEMENT
+    if (not isinstance(cells, (list, tuple)) or not cells or not all(isinstance(row, (list, tuple)) for row in cells)
+            or len({len(row) for row in cells}) != 1 or not cells[0]):
+        raise SizeError(f"{name}: cells = {cells!r} is not a list of rows of equal length")
+    index = {group.name: number for number, group in enumerate(groups)}
+    core = {}
+    for row, names in enumerate(cells):
+        for column, unit in enumerate(names):
+            if unit is not None and unit not in index:
+                raise SizeError(f"{name}: cells name {unit!r}, which is not a group")
+            core[(row, column)] = index.get(unit)
+    for group in groups:
+        placed = sum(1 for number in core.values() if number == index[group.name])
+        if placed != group.count:
+            raise SizeError(f"{name}: cells place {placed} units of {group.name!r}, which has {group.count}")
+
+    # DROPS
+    plates = lambda half: {net for group in half for net in (group.top, group.bottom)}
+    order = list(drops) if drops is not None else [net for group in groups for net in (group.top, group.bottom)] + list(dummy) + \
+        [net for group in reversed(right) for net in (group.bottom, group.top)]
+    cut = len(order) // 2
+    left_order, right_order = order[:cut], order[cut:][::-1]
+    if (sorted(left_order) != sorted(plates(groups) | {dummy[0]}) or sorted(right_order) != sorted(plates(right) | {dummy[1]})):
+        raise SizeError(f"{name}: drops = {order!r} is not the left half's plates with {dummy[0]!r}, "
+                        f"then the right half's with {dummy[1]!r}")
+
+    # BUS ORDER
+    tops = [group.top for group in groups] + [dummy[0]]
+    bottoms = [group.bottom for group in groups] + [dummy[1]]
+    if stack is None:
+        stack = (tops, bottoms)
+    if (not isinstance(stack, (list, tuple)) or len(stack) != 2 or sorted(stack[0]) != sorted(dict.fromkeys(tops))
+            or sorted(stack[1]) != sorted(dict.fromkeys(bottoms))):
+        raise SizeError(f"{name}: stack = {stack!r} is not the left half's top nets and its bottom nets, each once")
+    flipped = tuple([mirror.get(net, net) for net in nets] for nets in stack)
+
+    # HALVES
+    pitch = round(TRACK + space, 3)
+    rows, columns = len(cells), len(cells[0])
+    (left_half, axis) = _draw(layout, f"{name}_left", w, l, groups, dummy, core, rows, columns, pitch, "below", left_order, half=True, stack=stack)
+    (right_half, _) = _draw(layout, f"{name}_right", w, l, right, dummy, core, rows, columns, pitch, "below", right_order, half=True, stack=flipped)
+    cell = layout.create_cell(name)
+    flip = db.DTrans(db.DTrans.M90, db.DVector(2 * axis, 0))
+    cell.insert(db.DCellInstArray(left_half.cell.cell_index(), db.DTrans()))
+    cell.insert(db.DCellInstArray(right_half.cell.cell_index(), flip))
+    cell.flatten(True)
+    mirrored = lambda box: db.DBox(2 * axis - box.right, box.bottom, 2 * axis - box.left, box.top)
+    terminals = left_half.terminals + [replace(terminal, drawn=mirrored(terminal.drawn), reach=mirrored(terminal.reach))
+                                       for terminal in right_half.terminals]
+    devices = left_half.devices + [replace(device, x=round(2 * axis - device.x, 4)) for device in right_half.devices]
+    cell.set_property("rows", rows + 2)
+    cell.set_property("columns", 2 * (columns + 1))
+    return Drawn(cell, terminals, devices)
+
+def _draw(layout, name, w, l, groups, dummy, core, core_rows, core_cols, pitch, buses, order, half=False, stack=None):
+    """The array with core cells assigned as core gives them. half: no dummy column on the right, and
+    the buses run to an axis a space past the last channel, the dummy buses onto it, for a mirror image.
+    stack: the top nets and the bottom nets in the order of their buses from the array outward."""
+    top_nets = list(dict.fromkeys([group.top for group in groups] + [dummy[0]]))
+    bottom_nets = list(dict.fromkeys([group.bottom for group in groups] + [dummy[1]]))
+    if stack is not None:
+        top_nets, bottom_nets = list(stack[0]), list(stack[1])
     full = Channel(core_rows + 1, pitch)
     row_pitch = _row_pitch(l)
-    column_pitch = _ceil(w + full.width)
-    core = place(counts, core_rows, core_cols, column_pitch, row_pitch)
-    all_rows, all_cols = core_rows + 2, core_cols + 2
+    all_rows, all_cols = core_rows + 2, core_cols + (1 if half else 2)
     # With every bus below, the two dummy columns need one track of each plate, so their channels are
     # narrow; the core keeps its pitch, and so its centroid.
-    ends = (0, all_cols - 1) if buses == "below" else ()
+    ends = ((0,) if half else (0, all_cols - 1)) if buses == "below" else ()
     channels = [Channel(1, pitch) if column in ends else full for column in range(all_cols)]
     dummy_tracks = [0 if column in ends else core_rows for column in range(all_cols)]
     column_x = [0.0]
@@ -302,10 +387,12 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="
             draw.centred(cell, tech.VIA2, x, y, tech.VIA2_SIZE, tech.VIA2_SIZE)
 
     left, right = -ENCLOSURE, round(column_x[-1] + w + channels[-1].end, 3)
+    axis = _ceil(right + SPACE / 2, tech.GRID)
     terminals = []
     for spec, layer_buses in ((tech.MET4, top_bus), (tech.MET3, bottom_bus)):
         for net, y in layer_buses.items():
-            drawn = draw.box(cell, spec, left, y - TRACK / 2, right, y + TRACK / 2)
+            end = axis if half and net in dummy else right
+            drawn = draw.box(cell, spec, left, y - TRACK / 2, end, y + TRACK / 2)
             draw.label(cell, spec, net, tech.snap(left + 0.5), y)
             if buses == "split":
                 terminals.append(Terminal(net, spec, drawn, drawn))
@@ -318,11 +405,12 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="
         if len(spots) < len(order):
             raise SizeError(f"{name}: {len(order)} drops need more room under the units than {len(spots)} places")
         chosen = [spots[round(index * (len(spots) - 1) / max(len(order) - 1, 1))] for index in range(len(order))]
-        half = max(PAD4, tech.STUB_WIDTH / 2)   # a router stub as wide as the pad is tall ends flush with it
-        pad_y = tech.snap(min(bottom_bus.values()) - TRACK / 2 - tech.MET4_SPACE - half)
+        flush = max(PAD4, tech.STUB_WIDTH / 2)   # a router stub as wide as the pad is tall ends flush with it
+        pad_y = tech.snap(min(bottom_bus.values()) - TRACK / 2 - tech.MET4_SPACE - flush)
         # Below the buses no met4 is drawn but the drops, so a pad may grow to a met4 space short of the
         # midpoint to its neighbour, where the router finds a free slot.
-        bounds = [left] + [(a + b) / 2 for a, b in zip(chosen, chosen[1:])] + [right]
+        last = round(axis - tech.MET4_SPACE / 2, 3) if half else right
+        bounds = [left] + [(a + b) / 2 for a, b in zip(chosen, chosen[1:])] + [last]
         for index, (net, x) in enumerate(zip(order, chosen)):
             if net in top_bus:
                 y = top_bus[net]
@@ -335,7 +423,7 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="
                 draw.centred(cell, tech.VIA3, x, y, tech.VIA3_SIZE, tech.VIA3_SIZE)
                 high = y + PAD4
             draw.box(cell, tech.MET4, x - PAD4, pad_y - PAD4, x + PAD4, high)
-            drawn = draw.box(cell, tech.MET4, x - DROP_PAD / 2, pad_y - half, x + DROP_PAD / 2, pad_y + half)
+            drawn = draw.box(cell, tech.MET4, x - DROP_PAD / 2, pad_y - flush, x + DROP_PAD / 2, pad_y + flush)
             reach_left = bounds[index] + (tech.MET4_SPACE / 2 if index else 0)
             reach_right = bounds[index + 1] - (tech.MET4_SPACE / 2 if index + 1 < len(order) else 0)
             reach = db.DBox(tech.snap(reach_left), drawn.bottom, tech.snap(reach_right), drawn.top)
@@ -343,4 +431,5 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="
 
     cell.set_property("rows", all_rows)
     cell.set_property("columns", all_cols)
-    return Drawn(cell, terminals, devices)
+    drawn = Drawn(cell, terminals, devices)
+    return (drawn, axis) if half else drawn

@@ -20,6 +20,7 @@ paths, is described in doc/aux_ota.md. The integrator itself (sc_integrator), wi
     make signoff    # install the package, build every layout and netlist, run signoff on the integrator
     make rings      # build every layout and run the guard-ring check on it
     make test       # install the package and run the unit tests
+    make symmetry   # extract the integrator and compare the capacitance of its p and n nets
 
 `make build` alone writes build/gds/CELL.gds and build/spice/CELL.spice for every cell. A bad design
 file stops it with one line that names the file, key and value, and leaves build/ as it was.

@@ -84,6 +84,28 @@ and, for the paper's simplification, the same command with `--input-ff 0`.
 These are the starting point of the sizing loop. Without assistance the main OTA must give about 0.73 mS.
 With the SCA path leaving 5 % of the step it needs 0.29 mS.
 
+### At the 7.5 ns window
+
+Cs is switched only when p2 rises, 2.5 ns after t0, so the main OTA's own window to t0 + 10 ns is
+7.5 ns. The extracted integrator also puts more on the summing island than the input gate: about
+54 fF on the summing node and 31 fF on Cs's summing plate, beyond their couplings to each other and
+to Cs's and Cint's own plates (`signoff sim signoff/sc_integrator.toml integrator_step` at tt and
+27 C on the redesigned layout, summed by net). With the gate, Cin is about 111 fF. The output
+carries about 240 fF of wiring, so the load is about 840 fF.
+
+    motcap study conductance --cs-ff 288 --cint-ff 576 --load-ff 840 --input-ff 111 --window-ns 7.5
+
+| Window | Cin | Load | Feedback factor | Without assistance | Main OTA with assistance | Main and auxiliary |
+|---|---|---|---|---|---|---|
+| 10 ns | 27.35 fF | 750 fF | 0.646 | 728.3 uS | 286.2 uS | 343.4 uS |
+| 7.5 ns | 111 fF | 840 fF | 0.591 | 1184.8 uS | 457.5 uS | 549.0 uS |
+
+The figure with assistance is 60 % above the one the main OTA was sized with. The input pair gives
+727 uS at tt (doc/fc_ota.md), which leaves 1.6 times that figure at tt and less at 125 C. With the
+SCA path leaving 10 % instead of 5 % (`--residual 0.10`, which also makes the command exit 1 on its
+check of the paper's figures) the main OTA needs 625.8 uS, so the
+redesign works on the SCA path's residual rather than on the main OTA.
+
 In this model the error with the paths off over the error with them on is 1/residual, whatever the
 conductance, so the locked assist ratio of at least 3 asks that the SCA path leave no more than a third of
 the step to the main OTA.

@@ -78,6 +78,27 @@ Dummies sit between two nets of their own, because LVS drops a device whose plat
 would then not see the dummies at all. Between two nets the dummies merge into one device that LVS
 compares by area. A dummy net must not be a plate of any group.
 
+### Mirrored halves (`mirrored_array`)
+
+The integrator's array is drawn by `mirrored_array` as two halves that are mirror images about a
+vertical axis. The left half holds the p side's groups, placed as the caller's cells list gives
+them, and the right half the same groups on the partner nets. Each half has the dummy column on its
+outer side and the dummy rows, and its buses lie below it as in `buses = "below"`. The channels of the
+right half lie to the left of its units, so every unit faces its partner with alike wiring.
+
+- The signal buses of each half end a metal space short of the axis. The dummy buses run onto it and
+  join their mirror images.
+- `stack` orders each half's met4 and met3 buses from the array outward, so that a bus can be kept
+  away from another. The integrator puts its dummy bus between CA's and the summing island's.
+- The drops are the left half's plates with the dummy top net, then the right half's with the dummy
+  bottom net. They are the only part of the two halves that is not mirrored.
+
+In the integrator each half is five rows of two columns. The column beside the axis holds Cint, Cs
+and Cint from the bottom, then a dummy, then one CA unit, and the outer column holds five CA units.
+Cs and Cint share a centroid in that column. The groups of one side no longer share the array's
+centroid with the other side's, so a gradient across the array shifts the two sides' ratios apart
+while each side keeps its own.
+
 ## Results
 
 The example array holds 2 x (1 + 2 + 2) units of 11.835 um in a 2 x 5 core, 4 x 7 units with the
