@@ -325,7 +325,8 @@ in doc/sc_integrator.md.
      - Budgets for each bench run; the measured steps share three transients; the step bench takes
        longer steps where nothing moves. Every closing note gives the 2-core time.
      - .ci/run pinned to two cores: 3245 s in all, spec 1350 s and faults 1736 s, so signoff run
-       took about 53 minutes and misses its 40
+       took about 53 minutes and misses its 40; the redesign makes each integrator run 13 to 15 %
+       longer (158.7 and 141.2 s at ss and 125 C on one core), so it is still missed
      - open
    * - 35
      - The crossed pre-charge case was asked to be worse than the paths switched off, and is not,
@@ -333,9 +334,9 @@ in doc/sc_integrator.md.
      - low
      - A second test asserts that the crossed case misses the settling row; the first stays a listed
        miss with the row motcap:cases:crossed_precharge_worse_than_off.
-     - tests/test_sc_integrator.py on the schematic at tt: 8.88 % crossed against 22.25 % with the
+     - tests/test_sc_integrator.py on the schematic at tt: 8.93 % crossed against 22.18 % with the
        paths off. The redesigned integrator meets the row after extraction, but on the schematic at
-       tt it gives 1.71 %, because CA is sized with the extracted wiring, so the second test still
+       tt it gives 1.72 %, because CA is sized with the extracted wiring, so the second test still
        does not tell the two apart.
      - open
    * - 36

@@ -126,7 +126,7 @@ def crossed(tmp_path_factory):
 
 
 @pytest.mark.xfail(strict=False, reason="listed miss: with the PC outputs crossed the SCA path still carries the "
-                   "output, so at tt the error is 8.88 % against 22.25 % with both paths off")
+                   "output, so at tt the error is 8.93 % against 22.18 % with both paths off")
 def test_crossed_precharge_is_worse_than_no_assistance(crossed):
     assert crossed["settling_error_pct"] > crossed["settling_error_off_pct"]
 

@@ -1,4 +1,4 @@
-* two mirrored halves, written by hand in the form of a flat extraction
+* two mirrored halves in the form of a flat extraction, for the symmetry tests
 .subckt halves sump sumn outp outn csbp csbn caop caon vdda vssa p2
 X0 csbp__a_n10_20t0 p2__label3xt0 sump__a_n10_40t0 vssa__label6xt0 sky130_fd_pr__nfet_01v8_lvt ad=0.56 pd=4.28 as=0.56 ps=4.28 w=4 l=0.15
 X1 csbn__a_10_20t0 p2__label3xt1 sumn__a_10_40t0 vssa__label6xt1 sky130_fd_pr__nfet_01v8_lvt ad=0.56 pd=4.28 as=0.56 ps=4.28 w=4 l=0.15

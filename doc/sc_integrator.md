@@ -114,6 +114,15 @@ least pitch, against 3135 at 4 um. The rings are still closed and contacted on e
 and each coupling side by side (`motcap check symmetry`). A pair fails when its two sides differ by
 more than both 2 fF and 10 % of the larger.
 
+On the committed layout (`signoff extract signoff/sc_integrator.toml sc_integrator`, then
+`motcap check symmetry` on its netlist) every pair's total is within 7.6 fF and 3.4 % of its
+partner's: sump 104.14 against sumn 105.67 fF, csbp 72.76 against 72.70 fF, outp 236.23 against
+228.73 fF, caop 226.45 against 218.84 fF. Cs's summing plates match in every coupling. The report
+still fails 6 of 16 pairs on 19 couplings, all of them to nets that have no partner and are routed
+as before: the main OTA's bias nets, vcmo, vcmi and the supplies. The largest are outp to the PMOS
+cascode bias (21.59 against 1.48 fF), caop to the PMOS bias (12.72 against 0 fF) and outp to vcmo
+(4.83 against 15.72 fF). The summing nodes fail only on vcmo (0.21 against 3.03 fF) and the supplies.
+
 ## Benches
 
 ### integrator_step
@@ -179,7 +188,7 @@ hand for Cs's summing plate held at vcmo).
 
 integrator_step runs at reltol 1e-4, with steps that may grow to 5 ns where nothing moves and a time
 point every 1 ns from each rise of p2 to t0 + 10 ns. In `signoff sim` runs at ss and 125 C on the
-extracted netlist, outside CI, the worst error was:
+extracted netlist of the design before the redesign, outside CI, the worst error was:
 
 | Settings | settling_error_pct | gain_error_pct | Time points, run 1 |
 |---|---|---|---|
@@ -190,25 +199,25 @@ extracted netlist, outside CI, the worst error was:
 reltol 1e-3 was rejected: at ss and 125 C it gave 5.404 against 5.296 %, and at tt and 27 C a gain
 error of 4.535 against 4.281 %.
 
-integrator_run runs at the default reltol of 1e-3. At ss and 125 C the drift was 5.455 mV at reltol
+integrator_run runs at the default reltol of 1e-3. On the same design at ss and 125 C the drift was 5.455 mV at reltol
 1e-4, 5.531 mV at 1e-3, 5.056 mV at 3e-3 and 5.154 mV at 1e-2, each run outside CI with `signoff sim`.
 Runs with the same settings did not repeat exactly: another run at 1e-4 gave 5.505 mV, and two more
 at 1e-3 gave 5.515 and 5.529 mV (the last in CI). We have not found why.
 
 ### Run time
 
-One run at ss and 125 C on the extracted netlist, with `signoff sim ... -j 1` pinned to one core
-while the CI run below used two others, took 140.6 s for integrator_step and 123.3 s for
-integrator_run, extraction included (about 17 s of each). integrator_step is within its 150 s. The
-ngspice part of integrator_run, about 106 s, is within its 120 s. The whole run is not.
+One run at ss and 125 C on the extracted netlist of the committed design, with `signoff sim ... -j 1`
+pinned to one core while a CI run used two others, took 158.7 s for integrator_step and 141.2 s for
+integrator_run, extraction included. Before the redesign they took 140.6 and 123.3 s. integrator_step
+is over its 150 s, and integrator_run's ngspice part, about 120 s, is at its 120 s.
 
-The CI run below took 3245 s on two pinned cores: unit tests 124 s, drc 12 s, lvs 18 s, pex 67 s,
-spec 1350 s and faults 1736 s. signoff run thus took about 53 minutes against its budget of 40. At
-the third review it was 565 s for spec and 1247 s for faults. Nine integrator_step runs and nine
-integrator_run runs stand in spec, and nine more of each in the faults no_assist_path and
-cs_summing_plate_at_vcmo, which by the single-run times above come to about 30 CPU minutes in
-each group. The budget is
-missed, and every corner, temperature and fault stays.
+The run of the nine-point table took 459 s for spec and 1077 s for faults on eight cores, where the
+CI run before the redesign took 411 and 1204 s. On two pinned cores that CI run took 3245 s, about
+53 minutes against the budget of 40. The redesign adds 13 to 15 % to each integrator run and nothing
+else, so signoff run on two cores is still over its budget. Twelve integrator_step runs stand in
+spec (the nine points and three more at 27 C for the input_capacitance row, which has no
+temperatures of its own), nine integrator_run runs, and nine more of each in the faults no_assist_path
+and cs_summing_plate_at_vcmo. Every corner, temperature and fault stays.
 
 ## Figures
 
@@ -343,14 +352,22 @@ its pending row with the best figures.
 
 ### Faults and cases
 
+Both integrator fault patches were written again for the redesigned generator. The results are from
+the run of the nine-point table above.
+
 - no_assist_path (tests/faults/no_assist_path.patch) removes S7 to S11 and CA from the generator and
   keeps the p2sca and p2pc ports on two small gates that join nothing else. It is caught by
-  spec:assist_ratio, 0.996 at worst (tt, 125 C) against at least 3, in the CI run above.
+  spec:assist_ratio, 0.998 to 1.004 at the nine points against at least 3.
 - cs_summing_plate_at_vcmo (tests/faults/cs_summing_plate_at_vcmo.patch) holds Cs's summing plate at
-  vcmo in p1. It is caught by spec:summing_node_drift, 93.0 to 97.8 mV at the nine points against at most 20 mV, in the CI run above.
+  vcmo in p1e. It is caught by spec:summing_node_drift, 100.6 to 104.1 mV at the nine points against
+  at most 20 mV.
+- half_input_pair, wide_cmfb_load, no_startup and no_guard_ring are caught as before. long_cascode_bias
+  is still not caught and keeps its pending row.
 - The crossed pre-charge case (tests/cases/crossed_precharge.patch) on the schematic at tt gives
-  4.76 % against 24.05 % with both paths off, in tests/test_sc_integrator.py. The SCA path still
+  8.93 % against 22.18 % with both paths off, in tests/test_sc_integrator.py. The SCA path still
   carries the output, so the crossed case is not worse than no assistance, and that test stays a
   listed miss (motcap:cases:crossed_precharge_worse_than_off in signoff/pending). A second test
-  asserts that the crossed case misses the 1 % settling row, which it does. Until the redesign the
-  clean integrator misses that row at tt too, so the second test does not yet tell them apart.
+  asserts that the crossed case misses the 1 % settling row, which it does. CA is now sized with the
+  extracted wiring, and the clean integrator on the schematic at tt gives 1.72 %
+  (`signoff sim signoff/sc_integrator.toml integrator_step --schematic --corner tt`), so the second
+  test still does not tell the two apart.
