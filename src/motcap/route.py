@@ -326,7 +326,7 @@ def assemble(layout, name, rows, ports, inner=(), mirror=None, spaced=()):
             if net in placed:
                 continue
             first, last = min(spans[net]), max(spans[net])
-            # A partner net whose span is this one's mirror image gets the same track.
+            # A partner net gets the same track where the two spans do not overlap.
             partner = partner_net(net)
             wanted = [(net, first, last)]
             if partner not in (None, net) and partner in spans and partner not in placed:

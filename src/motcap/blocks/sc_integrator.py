@@ -36,8 +36,9 @@ NMOS_ROWS = {"nmos_bias": ("S9", "S10"), "nmos_main": ("S1", "S2", "S3", "S4", "
              "input": ("S7", "S8")}
 PMOS_ROWS = {"pmos_bias": ("S9", "S10"), "pmos_main": ("S1", "S2", "S3", "S4", "S5", "S6", "S11", "S12"),
              "pmos_cascode": ("S7", "S8")}
-# Which items of the auxiliary OTAs' rows go into which row: its tail mirror (item 0 of its NMOS row)
-# beside the main OTA's input pair, its pair beside the main OTA's bias, so that no row is much wider.
+# Which items of the auxiliary OTAs' rows go into which row: the tail mirror (item 0 of its NMOS row)
+# beside the main OTA's input pair, the pair and the load beside the main OTA's bias rows, so that no
+# row is much wider than the array.
 AUX_ROWS = {"input": [("nmos", 0)], "nmos_bias": [("nmos", 1)], "pmos_bias": [("pmos", 0)]}
 DUMMY = ("vdda", "vssa")        # dummy units' top and bottom plates, a supply decoupling capacitor
 PROBED = ("sump", "sumn")     # labelled in the top cell, so that integrator_run reaches them in any extraction
