@@ -43,6 +43,7 @@ AUX_ROWS = {"input": [("nmos", 0)], "nmos_bias": [("nmos", 1)], "pmos_bias": [("
 DUMMY = ("vdda", "vssa")        # dummy units' top and bottom plates, a supply decoupling capacitor
 PROBED = ("sump", "sumn")     # labelled in the top cell, so that integrator_run reaches them in any extraction
 SPACED = ("sump", "sumn", "csbp", "csbn")   # the summing islands, routed clear of other nets
+PAIRED = ("in", "out", "load", "sum", "csa", "csb", "cao", "cai", "aux", "auxbias")   # nets named by side, p or n
 OTA_ROWS = ("nmos_bias", "nmos_main", "input", "pmos_cascode", "pmos_main", "pmos_bias")
 
 
@@ -69,7 +70,7 @@ def mirror_net(net):
 def partner(net):
     """The net's partner in the other half of the integrator, or the net itself."""
     sides = {"p": "n", "n": "p"}
-    if net[:-1] in ("in", "out", "load", "sum", "csa", "csb", "cao", "cai", "aux", "auxbias") and net[-1] in sides:
+    if net[:-1] in PAIRED and net[-1] in sides:
         return net[:-1] + sides[net[-1]]
     if net.startswith(("xauxp_", "xauxn_")):
         return f"xaux{sides[net[4]]}_{net[6:]}"

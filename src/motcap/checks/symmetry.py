@@ -3,12 +3,11 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from motcap.blocks import fc_ota
+from motcap.blocks import fc_ota, sc_integrator
 
 LIMIT_PCT = 10.0
 FLOOR_FF = 2.0
-PAIRS = [("inp", "inn"), ("outp", "outn"), ("loadp", "loadn"), ("sump", "sumn"), ("csap", "csan"),
-         ("csbp", "csbn"), ("caop", "caon"), ("caip", "cain"), ("auxp", "auxn"), ("auxbiasp", "auxbiasn")]
+PAIRS = [(f"{net}p", f"{net}n") for net in sc_integrator.PAIRED]
 SCALE = {"meg": 1e6, "mil": 25.4e-6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", re.IGNORECASE)

@@ -109,6 +109,12 @@ def check_inputs(name, w, l, groups, dummy):
     return checked
 
 
+def _check_space(name, space):
+    if (not isinstance(space, (int, float)) or isinstance(space, bool) or not tech.on_grid(space)
+            or space < SPACE - 1e-9):
+        raise SizeError(f"{name}: space = {space!r} is not a size on the {tech.GRID} um grid of at least {SPACE} um")
+
+
 def _fits(counts, rows, cols):
     cells = rows * cols
     odd = sum(count % 2 for count in counts)
@@ -188,9 +194,7 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="
         raise SizeError(f"{name}: buses = {buses!r} is not 'split' or 'below'")
     if drops is not None and buses != "below":
         raise SizeError(f"{name}: drops are drawn only with buses = 'below'")
-    if (not isinstance(space, (int, float)) or isinstance(space, bool) or not tech.on_grid(space)
-            or space < SPACE - 1e-9):
-        raise SizeError(f"{name}: space = {space!r} is not a size on the {tech.GRID} um grid of at least {SPACE} um")
+    _check_space(name, space)
     pitch = round(TRACK + space, 3)
     counts = [group.count for group in groups]
     top_nets = list(dict.fromkeys([group.top for group in groups] + [dummy[0]]))
@@ -201,7 +205,6 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="
         raise SizeError(f"{name}: drops = {order!r} is not every bus net once")
     core = place(counts, core_rows, core_cols, _ceil(w + Channel(core_rows + 1, pitch).width), _row_pitch(l))
     return _draw(layout, name, w, l, groups, dummy, core, core_rows, core_cols, pitch, buses, order)
-
 
 
 def mirrored_array(layout, name, w, l, groups, dummy, mirror, cells, space=SPACE, drops=None, stack=None):
@@ -221,9 +224,7 @@ def mirrored_array(layout, name, w, l, groups, dummy, mirror, cells, space=SPACE
         raise SizeError(f"{name}: mirror gives no partner for {', '.join(missing)}")
     right = [CapacitorGroup(mirror[group.name], mirror[group.top], mirror[group.bottom], group.count) for group in groups]
     check_inputs(name, w, l, groups + right, dummy)
-    if (not isinstance(space, (int, float)) or isinstance(space, bool) or not tech.on_grid(space)
-            or space < SPACE - 1e-9):
-        raise SizeError(f"{name}: space = {space!r} is not a size on the {tech.GRID} um grid of at least {SPACE} um")
+    _check_space(name, space)
 
     # PLACEMENT
     if (not isinstance(cells, (list, tuple)) or not cells or not all(isinstance(row, (list, tuple)) for row in cells)
@@ -278,6 +279,7 @@ def mirrored_array(layout, name, w, l, groups, dummy, mirror, cells, space=SPACE
     cell.set_property("rows", rows + 2)
     cell.set_property("columns", 2 * (columns + 1))
     return Drawn(cell, terminals, devices)
+
 
 def _draw(layout, name, w, l, groups, dummy, core, core_rows, core_cols, pitch, buses, order, half=False, stack=None):
     """The array with core cells assigned as core gives them. half: no dummy column on the right, and
