@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=src $(PYTHON)
 
-.PHONY: build rings signoff symmetry test
+.PHONY: build rings signoff size symmetry test wiring
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -20,6 +20,18 @@ rings: build
 symmetry: build
 	signoff extract signoff/sc_integrator.toml sc_integrator
 	$(RUN) -m motcap check symmetry build/signoff/sc_integrator.extract.sc_integrator/netlists/sc_integrator.spice
+
+# Wiring capacitance of the integrator's nets from its extraction, which the sizing loop adds to the schematic.
+wiring: build
+	signoff extract signoff/sc_integrator.toml sc_integrator
+	$(RUN) -m motcap wiring build/signoff/sc_integrator.extract.sc_integrator/netlists/sc_integrator.spice \
+		--source "signoff extract of sc_integrator at commit $$(git rev-parse --short HEAD)"
+
+# The least-area study of the integrator; TRIALS and SAMPLER may be given, and `motcap size --apply` writes the best.
+TRIALS ?= 300
+SAMPLER ?= tpe
+size: $(VENV)/installed
+	$(RUN) -m motcap size designs/sc_integrator.sizing.toml --trials $(TRIALS) --sampler $(SAMPLER)
 
 signoff: build rings
 	signoff run signoff/sc_integrator.toml

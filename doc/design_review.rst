@@ -11,7 +11,8 @@ as it stands. Cases 17 to 20 come from a second simulation of the landed main OT
 netlist and from random design mutants. Cases 21 to 23 were found while mending them. Cases 24 to 29
 come from a review of the redesigned main OTA by a reviewer who had no part in it. Cases 30 to 35 come
 from review decks on the extracted integrator and from random integrator mutants, and cases 36 to 40
-from a review of the changed integrator plan. Figures of the main OTA are from the signoff run
+from a review of the changed integrator plan. Cases 41 and 42 were found while building the sizing
+loop. Figures of the main OTA are from the signoff run
 recorded in doc/fc_ota.md, and figures of the integrator from the CI run of commit 970d6bb recorded
 in doc/sc_integrator.md.
 
@@ -379,4 +380,24 @@ in doc/sc_integrator.md.
        the redesign, before the main OTA is sized.
      - motcap study conductance at 7.5 ns with the extracted island, 457.5 uS with the SCA path
        (doc/conductance.md), against the pair's 727 uS at tt
+     - closed
+   * - 41
+     - The sizing loop runs the schematic with the landed layout's wiring capacitance added. On the
+       landed design it reads 0.05 to 0.43 points more settling error than the extracted cell at
+       every point, and 4 to 12 mV of window common mode where the extracted cell reads 17 to 38 mV.
+     - medium
+     - The settling bound is the limit itself, and the loop's best design is signed off after
+       extraction. The window common-mode row stays pending, because its cause is in the extracted
+       main OTA, which the loop does not see.
+     - motcap size --landed against the signoff run of doc/sc_integrator.md (doc/sizing.md); signoff
+       run on the applied design
+     - open
+   * - 42
+     - With the integrator benches left out of a trial whose OTA rows missed, each of their rows
+       counted as missed ten times over. TPE then ranked every trial that passed the OTA rows above
+       every one that did not, and followed five trials with four units of CA that settled to 4.3 to
+       5.3 %.
+     - medium
+     - Every trial runs all four benches.
+     - tests/test_sizing.py, test_every_bench_runs_when_an_ota_row_misses
      - closed

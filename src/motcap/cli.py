@@ -1,4 +1,5 @@
 import argparse
+import os
 import shutil
 import sys
 import tempfile
@@ -13,7 +14,7 @@ from motcap.checks import rings, symmetry
 from motcap.design import Design, DesignError
 from motcap.primitives.mosfet import SizeError
 from motcap.route import RouteError
-from motcap.study import conductance
+from motcap.study import conductance, sizing, wiring
 
 CELLS = {"fc_ota": fc_ota, "aux_ota": aux_ota, "switch_tg": switch_tg, "sc_integrator": sc_integrator}
 
@@ -93,6 +94,40 @@ def study_conductance(arguments):
     return 1 if missed else 0
 
 
+def size(arguments):
+    space = sizing.read_space(arguments.sizing)
+    name = arguments.study or f"{space.name}-{arguments.sampler}"
+    storage = arguments.storage or f"sqlite:///{(Path(arguments.runs) / (space.name + '.db')).resolve()}"
+    if arguments.apply:
+        chosen, changes = sizing.apply(space, storage, name, space.path.parent)
+        print(f"trial {chosen['number']} of {name}: {chosen['area']:.1f} um2")
+        for key, (was, now) in changes.items():
+            print(f"{key}: {was} -> {now}")
+        return 0
+    benches = arguments.benches.split(",") if arguments.benches else list(sizing.BENCHES)
+    where = None
+    if arguments.points:
+        try:
+            where = [(point.split(":")[0], float(point.split(":")[1])) for point in arguments.points.split(",")]
+        except (IndexError, ValueError):
+            raise sizing.SizingError(f"--points {arguments.points!r} is not CORNER:TEMP, with commas between") from None
+    if arguments.landed:
+        return sizing.landed(space, Path(arguments.runs) / f"{space.name}-landed", arguments.jobs, benches, where,
+                             with_wiring=not arguments.no_wiring)
+    record = sizing.study(space, arguments.trials, arguments.sampler, storage, name, arguments.runs, arguments.jobs,
+                          benches, where, arguments.seed, arguments.enqueue)
+    chosen = sizing.best(sizing.summary(each) for each in record.get_trials(deepcopy=False))
+    print(f"{name}: {len(record.trials)} trials, best feasible "
+          + (f"{chosen['area']:.1f} um2 (trial {chosen['number']})" if chosen else "none"))
+    return 0
+
+
+def make_wiring(arguments):
+    pairs = wiring.table(Path(arguments.extracted).read_text(), Path(arguments.schematic).read_text())
+    Path(arguments.out).write_text(wiring.write(pairs, arguments.source or arguments.extracted))
+    print(f"{arguments.out}: {len(pairs)} net pairs, {sum(pairs.values()) * 1e15:.1f} fF")
+
+
 def check_rings(arguments):
     return rings.run(arguments.files)
 
@@ -125,6 +160,30 @@ def main(argv=None):
     study.add_argument("--window-ns", type=float)
     study.set_defaults(run=study_conductance)
 
+    sizer = commands.add_parser("size", help="least-area sizing of the integrator, an Optuna study over ngspice runs")
+    sizer.add_argument("sizing", metavar="SIZING.toml")
+    sizer.add_argument("--trials", type=int, default=sizing.MAX_TRIALS)
+    sizer.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
+    sizer.add_argument("--storage", help="an Optuna RDB storage URL (default: SQLite under --runs)")
+    sizer.add_argument("--study", help="the study's name (default: the sizing file's name and the sampler)")
+    sizer.add_argument("--seed", type=int, help="the sampler's seed (default: the sizing file's); give each process of a shared study its own")
+    sizer.add_argument("--runs", default="runs")
+    sizer.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
+    sizer.add_argument("--benches", help="these benches only, with commas between")
+    sizer.add_argument("--points", help="these CORNER:TEMP points only, with commas between")
+    sizer.add_argument("--enqueue", metavar="DESIGNS", help="the design files in this folder are the study's next trial")
+    sizer.add_argument("--apply", action="store_true", help="write the best feasible trial into the design files")
+    sizer.add_argument("--landed", action="store_true", help="run the design files as they are, with no study")
+    sizer.add_argument("--no-wiring", action="store_true", help="with --landed, leave out the wiring table")
+    sizer.set_defaults(run=size)
+
+    wires = commands.add_parser("wiring", help="table of the integrator's extracted wiring capacitance")
+    wires.add_argument("extracted", metavar="EXTRACTED.spice")
+    wires.add_argument("--schematic", default="build/spice/sc_integrator.spice")
+    wires.add_argument("--out", default="designs/sc_integrator.wiring.csv")
+    wires.add_argument("--source", help="words for the table's header that name the extraction (default: its path)")
+    wires.set_defaults(run=make_wiring)
+
     checks = commands.add_parser("check", help="the project's own layout checks").add_subparsers(dest="check", required=True)
     ring_check = checks.add_parser("rings", help="every transistor group inside a closed, contacted tap ring of its type")
     ring_check.add_argument("files", nargs="+", metavar="FILE.gds")
@@ -137,7 +196,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
-    except (DesignError, SizeError, RouteError, conductance.StudyError) as error:
+    except (DesignError, SizeError, RouteError, conductance.StudyError, sizing.SizingError, wiring.WiringError) as error:
         print(f"motcap {arguments.command}: {error}", file=sys.stderr)
         return 2
 

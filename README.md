@@ -15,12 +15,18 @@ paths, is described in doc/aux_ota.md. The integrator itself (sc_integrator), wi
 (14.26 and 8.12 Cs/t_clk) and, given our capacitors and window, the conductance the main OTA needs
 (doc/conductance.md).
 
+`motcap size` sizes the integrator for least area with an Optuna study over batch ngspice runs of
+the schematic, with the extracted wiring capacitance of the integrator's nets added back
+(doc/sizing.md).
+
 ## Use
 
     make signoff    # install the package, build every layout and netlist, run signoff on the integrator
     make rings      # build every layout and run the guard-ring check on it
     make test       # install the package and run the unit tests
     make symmetry   # extract the integrator and compare the capacitance of its p and n nets
+    make wiring     # extract the integrator and write designs/sc_integrator.wiring.csv
+    make size       # the least-area study, TRIALS=300 SAMPLER=tpe by default
 
 `make build` alone writes build/gds/CELL.gds and build/spice/CELL.spice for every cell. A bad design
 file stops it with one line that names the file, key and value, and leaves build/ as it was.

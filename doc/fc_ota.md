@@ -102,6 +102,10 @@ from the operating point at ss and -40 C (run below).
 | MCX | pfet_01v8_lvt | 8/0.5 | 4 | 41.3 |
 | MST | nfet_01v8 | 0.42/1 | 1 | off |
 
+The figures of this note are of these hand sizes. The sizing loop has since set the finger widths
+of MP, MPC, MPA, MPB1, MPB3, MCD and MCX to 7 um, of MPK, MPB1K and MCDK to 5.5 um, and of MNK,
+MB1K and MB2K to 5 um. The signoff run of that design is in doc/sizing.md.
+
 The input pair is a two-row common-centroid quad (A B over B A), with a dummy finger at each end of
 each row. Every other differential pair of devices is drawn as the mirror image of its partner about
 the cell's axis.

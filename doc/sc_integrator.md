@@ -276,6 +276,10 @@ largest but one of the ten steps the row reads at this point.
 The input capacitance differs by edge direction as before: 2327 to 2344 fF for an input that falls
 and 1859 to 1865 fF for one that rises, at ss and 125 C.
 
+The figures above are of the design before the sizing loop, which took the switches' PMOS finger
+from 8 to 6.5 um and narrowed four device groups of the main OTA. The signoff run of that design is
+in doc/sizing.md.
+
 ## Redesign
 
 We worked the causes that the review named one at a time, on the extracted netlist, and ran
