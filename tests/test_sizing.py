@@ -367,4 +367,6 @@ def test_three_trial_study_of_the_main_ota(tmp_path):
             assert trial.user_attrs["failed"][0].startswith("build: ") and not trial.user_attrs["feasible"]
             continue
         assert not trial.user_attrs["failed"]
-        assert (tmp_path / "sc_integrator-tpe" / f"trial_{trial.number:04d}" / "ota_ac" / "tt_27" / "run.log").is_file()
+        folder = tmp_path / "sc_integrator-tpe" / f"trial_{trial.number:04d}" / "ota_ac" / "tt_27"
+        assert (folder / "run.log").is_file()
+        assert "set num_threads=1" in (folder / ".spiceinit").read_text().splitlines()

@@ -159,7 +159,7 @@ every row but window_output_common_mode after extraction. The smaller was given 
 trial 40 (`motcap size designs/sc_integrator.sizing.toml --trials 1 --enqueue DESIGNS --jobs 8`),
 where the loop found it feasible in 50 s on eight cores at 27203.9 um2, the study's best. `motcap
 size designs/sc_integrator.sizing.toml --apply --study sc_integrator-tpe` wrote it into designs/.
-Trial 40 is the hand's pick from the loop's best and not a draw of the sampler.
+Trial 40 was taken from the loop's best trial and was not drawn by the sampler.
 
 The applied design, on the loop's netlists (trial 40) and after extraction (`signoff sim`, as above):
 
