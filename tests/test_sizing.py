@@ -293,6 +293,16 @@ def test_apply_without_a_feasible_trial_fails(tmp_path):
         sizing.apply(sizing.read_space(path), storage, "s", path.parent)
 
 
+def test_default_storage_is_sqlite_in_the_runs_folder(tmp_path, monkeypatch):
+    space = sizing.read_space(SIZING)
+    database = (tmp_path / "runs").resolve() / "sc_integrator.db"
+    assert sizing.default_storage(space, tmp_path / "runs") == f"sqlite:///{database}"
+
+    # A relative runs folder is taken from where motcap was started.
+    monkeypatch.chdir(tmp_path)
+    assert sizing.default_storage(space, "runs") == f"sqlite:///{database}"
+
+
 # AREA AND RUNS
 def test_trial_area_is_the_built_cell_box(tmp_path):
     space = sizing.read_space(SIZING)

@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -77,3 +80,41 @@ def test_the_committed_table_names_only_nets_of_the_integrator():
     pairs = wiring.read(ROOT / "designs" / "sc_integrator.wiring.csv")
     assert {net for pair in pairs for net in pair} <= schematic_nets
     assert pairs[("caip", "caop")] > 50e-15      # CA's plates, the largest pair after the supplies
+
+
+# THE COMMAND
+def motcap_wiring(extracted, out):
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    return subprocess.run([sys.executable, "-m", "motcap", "wiring", str(extracted), "--out", str(out),
+                           "--schematic", str(ROOT / "tests" / "cases" / "wiring_schematic.spice")],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def test_the_command_writes_the_table(tmp_path):
+    done = motcap_wiring(ROOT / "tests" / "cases" / "wiring_extracted.spice", tmp_path / "wiring.csv")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == f"{tmp_path / 'wiring.csv'}: 3 net pairs, 7.1 fF"
+    assert wiring.read(tmp_path / "wiring.csv") == pytest.approx(wiring.table(EXTRACTED, SCHEMATIC))
+
+
+def test_a_missing_extraction_fails_with_one_line(tmp_path):
+    missing = tmp_path / "none.spice"
+    done = motcap_wiring(missing, tmp_path / "wiring.csv")
+    assert done.returncode != 0
+    assert done.stderr.strip() == f"motcap wiring: no extracted netlist at {missing}; run `make wiring`"
+    assert "Traceback" not in done.stderr and not done.stdout
+    assert not (tmp_path / "wiring.csv").exists()
+
+
+@pytest.mark.parametrize("content, says", [
+    (b"", "the extracted netlist has no capacitors"),
+    (b"\xff\xfe\x00C0 sump outp 2e-15\n", "cannot be read"),
+])
+def test_a_garbled_extraction_writes_no_table(tmp_path, content, says):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_bytes(content)
+    done = motcap_wiring(extracted, tmp_path / "wiring.csv")
+    assert done.returncode != 0
+    assert len(done.stderr.strip().splitlines()) == 1 and says in done.stderr
+    assert "Traceback" not in done.stderr
+    assert not (tmp_path / "wiring.csv").exists()

@@ -6,25 +6,12 @@ import tempfile
 import time
 from pathlib import Path
 
-import klayout.db as db
-
-from motcap import tech
-from motcap.blocks import aux_ota, fc_ota, sc_integrator, switch_tg
+from motcap.build import CELLS, build_cell, write_netlists
 from motcap.checks import rings, symmetry
-from motcap.design import Design, DesignError
+from motcap.design import DesignError
 from motcap.primitives.mosfet import SizeError
 from motcap.route import RouteError
 from motcap.study import conductance, sizing, wiring
-
-CELLS = {"fc_ota": fc_ota, "aux_ota": aux_ota, "switch_tg": switch_tg, "sc_integrator": sc_integrator}
-
-
-def build_cell(name, designs):
-    """(GDS layout, netlist text) of one cell from designs/NAME.toml."""
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    top, text = CELLS[name].build(layout, Design(Path(designs) / f"{name}.toml"))
-    return layout, top, text
 
 
 def build(arguments):
@@ -40,16 +27,10 @@ def build(arguments):
         made = []
         for name in names:
             layout, top, text = build_cell(name, arguments.designs)
-            gds, spice = Path(scratch) / f"{name}.gds", Path(scratch) / f"{name}.spice"
+            gds = Path(scratch) / f"{name}.gds"
             layout.write(str(gds))
-            header = f"* {name}, written by motcap build from {arguments.designs}/{name}.toml\n"
-            spice.write_text(header + text)
-            extra = []
-            if hasattr(CELLS[name], "bench_params"):
-                params = Path(scratch) / f"{name}.params.sp"
-                params.write_text(header + CELLS[name].bench_params(Design(Path(arguments.designs) / f"{name}.toml")))
-                extra.append(params)
-            made.append((name, gds, [spice, *extra], layout, top))   # the layout must outlive its cells
+            netlists = write_netlists(name, text, arguments.designs, scratch, "build")
+            made.append((name, gds, netlists, layout, top))   # the layout must outlive its cells
         for folder in ("gds", "spice"):
             (out / folder).mkdir(parents=True, exist_ok=True)
         for name, gds, netlists, _, top in made:
@@ -97,7 +78,7 @@ def study_conductance(arguments):
 def size(arguments):
     space = sizing.read_space(arguments.sizing)
     name = arguments.study or f"{space.name}-{arguments.sampler}"
-    storage = arguments.storage or f"sqlite:///{(Path(arguments.runs) / (space.name + '.db')).resolve()}"
+    storage = arguments.storage or sizing.default_storage(space, arguments.runs)
     if arguments.apply:
         chosen, changes = sizing.apply(space, storage, name, space.path.parent)
         print(f"trial {chosen['number']} of {name}: {chosen['area']:.1f} um2")
@@ -122,8 +103,19 @@ def size(arguments):
     return 0
 
 
+def netlist_text(path, kind, target):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise wiring.WiringError(f"no {kind} netlist at {path}; run `make {target}`") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise wiring.WiringError(f"{path}: cannot be read ({getattr(error, 'strerror', None) or error})") from None
+
+
 def make_wiring(arguments):
-    pairs = wiring.table(Path(arguments.extracted).read_text(), Path(arguments.schematic).read_text())
+    extracted = netlist_text(arguments.extracted, "extracted", "wiring")
+    schematic = netlist_text(arguments.schematic, "schematic", "build")
+    pairs = wiring.table(extracted, schematic)
     Path(arguments.out).write_text(wiring.write(pairs, arguments.source or arguments.extracted))
     print(f"{arguments.out}: {len(pairs)} net pairs, {sum(pairs.values()) * 1e15:.1f} fF")
 

@@ -13,7 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from motcap import tech
-from motcap.design import Design, DesignError
+from motcap.build import CELLS, build_cell, write_netlists
+from motcap.design import DesignError
 from motcap.primitives.mosfet import SizeError
 from motcap.route import RouteError
 from motcap.study import wiring
@@ -365,15 +366,11 @@ class Trial:
 
     def build(self):
         """The integrator's bounding-box area in um2; every cell's netlist goes to build/spice."""
-        from motcap import cli
         designs, spice = self.folder / "designs", self.folder / "build" / "spice"
         spice.mkdir(parents=True, exist_ok=True)
-        for name, block in cli.CELLS.items():
-            layout, top, text = cli.build_cell(name, designs)
-            note = f"* {name}, written by motcap size from {designs}/{name}.toml\n"
-            (spice / f"{name}.spice").write_text(note + text)
-            if hasattr(block, "bench_params"):
-                (spice / f"{name}.params.sp").write_text(note + block.bench_params(Design(designs / f"{name}.toml")))
+        for name in CELLS:
+            layout, top, text = build_cell(name, designs)
+            write_netlists(name, text, designs, spice, "size")
             if name == "sc_integrator":
                 box = top.cell.dbbox()
                 area = box.width() * box.height()
@@ -478,6 +475,11 @@ def summary(record):
             "feasible": record.user_attrs.get("feasible", False), "number": record.number, "params": record.params}
 
 
+def default_storage(space, runs):
+    """The SQLite URL of the space's study database in the runs folder."""
+    return f"sqlite:///{(Path(runs) / (space.name + '.db')).resolve()}"
+
+
 def study(space, trials, kind, storage, name, runs, jobs, benches, where, seed=None, enqueue=None, out=sys.stdout):
     import optuna
     if trials > MAX_TRIALS:
@@ -491,7 +493,7 @@ def study(space, trials, kind, storage, name, runs, jobs, benches, where, seed=N
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     runs = Path(runs)
     runs.mkdir(parents=True, exist_ok=True)
-    storage = storage or f"sqlite:///{(runs / (space.name + '.db')).resolve()}"
+    storage = storage or default_storage(space, runs)
     record = optuna.create_study(study_name=name, storage=storage, sampler=sampler(kind, space.seed if seed is None else seed),
                                  direction="minimize", load_if_exists=True)
     root = space.config.parent.parent
