@@ -44,13 +44,14 @@ sresetn loadn vcmo p1 0 reset
 .model reset sw vt=0.9 vh=0.1 ron=10 roff=1e12
 
 * ACCURACY
-* The default reltol of 1e-3, with steps of 0.1 ns growing to 0.5 ns. Against reltol 1e-4 the drift
-* at ss and 125 C moved by 0.08 mV or less and a run took two thirds of the time (doc/sc_integrator.md).
+* The default reltol of 1e-3, with steps of 0.1 ns growing to 2 ns. Against reltol 1e-4 the drift
+* at ss and 125 C moved by 0.08 mV or less and a run took two thirds of the time, and against steps
+* held to 0.5 ns it moved by 0.07 mV at ff and -40 C in a tenth less time (doc/sc_integrator.md).
 
 * The first reading is taken at the end of the first p1, while rst still holds the summing nodes
 * at vcmi, so that the reset switch's kick at its release is not read as drift.
 .control
-tran 100p 399.5n 0 500p
+tran 100p 399.5n 0 2n
 let sum_cm = (v(xdut.sump) + v(xdut.sumn))/2
 let out_cm = (v(outp) + v(outn))/2 - v(vcmo)
 let out_diff = v(outp) - v(outn)

@@ -12,9 +12,11 @@ netlist and from random design mutants. Cases 21 to 23 were found while mending 
 come from a review of the redesigned main OTA by a reviewer who had no part in it. Cases 30 to 35 come
 from review decks on the extracted integrator and from random integrator mutants, and cases 36 to 40
 from a review of the changed integrator plan. Cases 41 and 42 were found while building the sizing
-loop. Figures of the main OTA are from the signoff run
-recorded in doc/fc_ota.md, and figures of the integrator from the CI run of commit 970d6bb recorded
-in doc/sc_integrator.md.
+loop. Cases 43 to 47 come from a review of the comparator plan and stay open until the comparator
+is built. Cases 48 to 54 come from review decks and runs on the extracted integrator of 586d0cc and
+from random mutants at a new seed, and case 55 was found while writing the step bench's tests.
+Figures of the main OTA are from the signoff run recorded in doc/fc_ota.md, and figures of the
+integrator from the runs named in doc/sc_integrator.md.
 
 .. list-table::
    :header-rows: 1
@@ -325,20 +327,19 @@ in doc/sc_integrator.md.
      - medium
      - Budgets for each bench run; the measured steps share three transients; the step bench takes
        longer steps where nothing moves. Every closing note gives the 2-core time.
-     - .ci/run pinned to two cores: 3245 s in all, spec 1350 s and faults 1736 s, so signoff run
-       took about 53 minutes and misses its 40; the redesign makes each integrator run 13 to 15 %
-       longer (158.7 and 141.2 s at ss and 125 C on one core), so it is still missed
-     - open
+     - make signoff pinned to two cores: 1572 s (spec 771 s, faults 799 s), against 3082 s for
+       spec and faults in the review's CI run; each bench's run count and time on one core, before
+       and after, are in doc/sc_integrator.md (Run time)
+     - closed
    * - 35
      - The crossed pre-charge case was asked to be worse than the paths switched off, and is not,
        because the SCA path still works; but it misses the 1 % row.
      - low
      - A second test asserts that the crossed case misses the settling row; the first stays a listed
        miss with the row motcap:cases:crossed_precharge_worse_than_off.
-     - tests/test_sc_integrator.py on the schematic at tt: 8.93 % crossed against 22.18 % with the
-       paths off. The redesigned integrator meets the row after extraction, but on the schematic at
-       tt it gives 1.72 %, because CA is sized with the extracted wiring, so the second test still
-       does not tell the two apart.
+     - tests/test_sc_integrator.py on the schematic at tt: 17.18 % crossed against 20.90 % with the
+       paths off. On the schematic at tt and 27 C the clean integrator gives 2.02 %, because CA is
+       sized with the extracted wiring, so the second test still does not tell the two apart.
      - open
    * - 36
      - A copy of the cell presents about 2.5 pF a side to its driver, against the 600 fF of the
@@ -346,7 +347,7 @@ in doc/sc_integrator.md.
      - medium
      - The 600 fF load stays. integrator_step prints input_capacitance_ff, a stretch row.
      - tests/test_integrator_step.py against the stand-in's capacitance, the larger side in both
-       orders; 2602 fF at tt and 27 C
+       orders; 2187 to 2495 fF at the nine points of the sign-off run in doc/sc_integrator.md
      - closed
    * - 37
      - Read from the first to the sixteenth p2, the drift mixes the reset switch's kick into the
@@ -361,9 +362,10 @@ in doc/sc_integrator.md.
      - The next stage samples the output near t0 + 10 ns, and no row bounded its common mode there.
      - high
      - Locked row window_output_common_mode.
-     - tests/test_integrator_step.py by hand (10 mV after four steps of a stand-in); integrator_step,
-       37.8 mV worst (ss, 125 C), met at -40 C only; about 20 mV of it is a static error of the
-       extracted main OTA with the outputs apart at 125 C; in signoff/pending
+     - tests/test_integrator_step.py by hand (19.9 and 20.1 mV from a stand-in's common-mode
+       error); integrator_step, 36.8 mV worst (ss, 125 C), met at -40 C only; about 20 mV of it is a
+       static error of the extracted main OTA with the outputs apart at 125 C; in signoff/pending,
+       with the own row window_common_mode_guard at 40 mV until it is met (case 54)
      - open
    * - 39
      - Dividing the load's error by its own change fails after a step back to the centre.
@@ -400,4 +402,116 @@ in doc/sc_integrator.md.
      - medium
      - Every trial runs all four benches.
      - tests/test_sizing.py, test_every_bench_runs_when_an_ota_row_misses
+     - closed
+   * - 43
+     - The kickback bench's inputs were held 1 mV apart, where the kick that follows the input level
+       vanishes; a bare input pair kicks several millivolts onto held 600 fF inputs 0.5 V apart.
+     - high
+     - The comparator is not built yet. The locked kickback row is read at 1 mV and 0.5 V of both
+       signs over a whole clock period, and the design note must name its remedy.
+     - comparator_kickback at nine points, and a case with the remedy removed (strongarm rows in
+       signoff/pending)
+     - open
+   * - 44
+     - The common-mode kick on the held inputs was a stretch row, while the integrator's window row
+       allows 20 mV in all.
+     - high
+     - The comparator is not built yet. kickback_common_mode is a binding locked row at 10 mV.
+     - comparator_kickback at nine points (strongarm:spec:kickback_common_mode in signoff/pending)
+     - open
+   * - 45
+     - An offset search that re-reads the models every step would add about half an hour of sign-off
+       on two cores.
+     - high
+     - The comparator is not built yet. Its offset search will change the sources between transients
+       without a reset, or search inside one transient; the comparator's sign-off has a budget of 8
+       minutes on two pinned cores, and the integrator's came back inside its own first (case 34).
+     - .ci/run pinned to two cores, with a per-bench table in the closing note
+     - open
+   * - 46
+     - A missing reset on the pair's drains improves every row, so as a planted fault it would never
+       be caught.
+     - medium
+     - The comparator is not built yet. Its faults will be chosen so that a row the sound design meets
+       catches each, for example a missing output reset and an input device one finger short.
+     - the comparator's [[fault]] entries
+     - open
+   * - 47
+     - Energy counted only the supply, while the clock source charges the tail and reset gates.
+     - medium
+     - The comparator is not built yet. energy_fj will add the energy that the clock source
+       delivers over the same periods.
+     - comparator_decision, and a hand value of C V^2 for the clock load at one point
+     - open
+   * - 48
+     - The stretch row input_capacitance had no temperatures, so integrator_step ran three more times
+       (175 to 188 s each on one core).
+     - medium
+     - The lock now gives the row the nine points of the other rows.
+     - signoff run: nine integrator_step runs in spec (doc/sc_integrator.md, Run time)
+     - closed
+   * - 49
+     - With a step half the bench's size the error 10 ns after t0 keeps a part of 1 to 1.5 mV that
+       follows the held output, and such a step misses the 1 % row at ff and -40 C.
+     - high
+     - integrator_step measures 0.5 and 0.25 V steps of both signs from held outputs of both signs,
+       and the worse counts. The held part is the channel charge of S9 and S10 when p2sca falls. Five
+       attempts are recorded in doc/sc_integrator.md (Steps of two sizes); none meets every point.
+     - tests/test_integrator_step.py: a fixed 1.5 mV error reads 1.2 % at 0.25 V and 0.6 % at 0.5 V;
+       integrator_step at nine points, 0.25 V steps 1.68 % at worst (ss, 125 C) and over 1 % at four
+       points, in signoff/pending
+     - open
+   * - 50
+     - The worst gain error was a step after a step with the paths held low, and the unassisted steps
+       end 1 to 2 % away from Cs/Cint.
+     - medium
+     - No fault of the assisted design: the summing island couples to CA's plates (4.58 fF to each
+       output plate), and with the paths off that charge arrives only in the next p1. The gain row
+       reads the steps after an unassisted one; the design note says so (The disabled mode).
+     - integrator_step step lines of kinds 2 and 3; 1.27 % by hand against 1.4 to 1.9 points
+       measured; integrator_gain_error met at nine points, 1.39 % at worst (ff, 27 C)
+     - closed
+   * - 51
+     - After four steps whose inputs sum to zero the output ends 0.3 to 0.7 mV a step away from zero,
+       and under mismatch the first step after rst is shifted by the same amount for both signs, so
+       that 11 of 20 samples read over 2 % of gain error.
+     - medium
+     - integrator_step prints offset_per_step_mv and first_shift_mv. Both follow one offset (20
+       samples at tt, 27 C: shifts of sigma 5.80 mV for the first step and 2.20 mV a step, correlated
+       at 0.997), and the part of the gain error that scales with the step has a sigma of 0.03
+       points. No row bounds either shift; the mismatch work on the main OTA (the next issue) reports
+       them before and after.
+     - tests/test_integrator_step.py against hand values of both shifts; doc/sc_integrator.md
+       (Offset)
+     - open
+   * - 52
+     - The same deck on two extractions of the same layout gave summing_drift_mv up to 0.09 mV apart.
+     - low
+     - Magic names the pieces of each net and the wiring elements differently in each extraction, and
+       ngspice orders its matrix by name; the netlists are the same once the names are stripped.
+     - two extractions with signoff extract compared after stripping names (doc/sc_integrator.md,
+       Bench accuracy)
+     - closed
+   * - 53
+     - A mutant with the auxiliary pair a quarter as wide was caught only by aux_loop_gain at ff and
+       125 C (17.2 against 20).
+     - low
+     - It is caught; the margin of the auxiliary loop gain is thin at that point (22.41 against 20).
+     - signoff run, aux_dc at nine points
+     - closed
+   * - 54
+     - A mutant that put the main OTA's common-mode reference on vcmi took the window common mode to
+       120 mV, and the verdict did not change, because that row is pending.
+     - high
+     - Own row window_common_mode_guard holds integrator_step.window_cm_error_mv at 40 mV, the landed
+       worst plus 4 mV, at nine points, until the locked row is met.
+     - tests/test_sc_integrator.py applies tests/cases/ota_reference_at_vcmi.patch to a copy: 100.8
+       mV on the schematic at tt, over the guard
+     - closed
+   * - 55
+     - In the first period the step bench's window began at the time point after t0 + 10 ns, so the
+       first step's error and common mode there read about 3 % of themselves low.
+     - low
+     - The value at t0 + 10 ns is read as well, and the larger counts.
+     - tests/test_integrator_step.py, test_first_period_error_is_read_from_t0_plus_10ns
      - closed

@@ -66,7 +66,7 @@ def test_reset_kick_that_decays_is_not_drift(tmp_path):
 
 @pytest.mark.parametrize("stop", ["399.3n", "380n"])
 def test_run_that_ends_before_the_sixteenth_p2_falls_gives_no_figure(tmp_path, monkeypatch, stop):
-    folder = cut_bench(tmp_path, monkeypatch, "integrator_run", "tran 100p 399.5n 0 500p", f"tran 100p {stop} 0 500p")
+    folder = cut_bench(tmp_path, monkeypatch, "integrator_run", "tran 100p 399.5n 0 2n", f"tran 100p {stop} 0 2n")
     found, log = run(folder, tpump=-0.05)
     assert not {"summing_drift_mv", "summing_change_mv", "output_cm_end_mv"} & set(found)
     assert "error: a measure failed" in log

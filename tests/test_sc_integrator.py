@@ -97,15 +97,13 @@ def test_garbled_switch_size_fails(tmp_path, value):
         cli.build_cell("sc_integrator", tmp_path / "designs")
 
 
-# CROSSED PRE-CHARGE
-@pytest.fixture(scope="module")
-def crossed(tmp_path_factory):
-    """integrator_step on the schematic at tt of the case in tests/cases/crossed_precharge.patch: about a minute."""
-    folder = tmp_path_factory.mktemp("crossed")
+# PLANTED CASES
+def patched_step(folder, patch, marker):
+    """integrator_step on the schematic at tt of the integrator with a case of tests/cases applied: about a minute."""
     copy = folder / "copy"
     for name in ("src", "designs"):
         shutil.copytree(ROOT / name, copy / name)
-    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "cases" / "crossed_precharge.patch")],
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "cases" / patch)],
                           cwd=copy, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     script = ("from motcap import cli\n"
@@ -114,7 +112,7 @@ def crossed(tmp_path_factory):
     netlists = subprocess.run([sys.executable, "-c", script], cwd=copy,
                               capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(copy / "src")})
     assert netlists.returncode == 0, netlists.stderr
-    assert "loadp p2pc auxn" in netlists.stdout
+    assert marker in netlists.stdout
     ratio = re.search(r"cs_cint=(\S+)", bench_params(Design(copy / "designs" / "sc_integrator.toml")))[1]
     models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
     run = folder / "run"
@@ -125,8 +123,24 @@ def crossed(tmp_path_factory):
     return found
 
 
+@pytest.fixture(scope="module")
+def crossed(tmp_path_factory):
+    return patched_step(tmp_path_factory.mktemp("crossed"), "crossed_precharge.patch", "loadp p2pc auxn")
+
+
+@pytest.fixture(scope="module")
+def reference_at_vcmi(tmp_path_factory):
+    return patched_step(tmp_path_factory.mktemp("vcmi"), "ota_reference_at_vcmi.patch", "outp outn outp outn vcmi ibias")
+
+
+def test_ota_reference_at_vcmi_fails_the_window_guard(reference_at_vcmi):
+    # The guard row window_common_mode_guard in signoff/sc_integrator.toml holds 40 mV.
+    assert reference_at_vcmi["window_cm_error_mv"] > 40
+
+
 @pytest.mark.xfail(strict=False, reason="listed miss: with the PC outputs crossed the SCA path still carries the "
-                   "output, so at tt the error is 8.93 % against 22.18 % with both paths off")
+                   "output, so at tt the landed design gives 17.18 % (8.75 % at 0.5 V) against 20.90 % with "
+                   "both paths off")
 def test_crossed_precharge_is_worse_than_no_assistance(crossed):
     assert crossed["settling_error_pct"] > crossed["settling_error_off_pct"]
 
@@ -164,9 +178,12 @@ def rises(edges):
 
 
 def test_step_bench_opens_s3_before_s1_in_every_period():
+    # The first period and the second, which r=25n repeats to the end of each run.
     deck = (ROOT / "benches/integrator_step.sp").read_text()
     p1, early = pwl_edges(deck, "vp1"), pwl_edges(deck, "vp1e")
-    assert len(falls(p1)) == len(falls(early)) == 4
+    assert len(falls(p1)) == len(falls(early)) == 2
+    for name in ("vp1", "vp1e", "vp1eb"):
+        assert source(deck, name).rstrip().endswith(") r=25n"), name
     for (early_start, early_end), (start, _) in zip(falls(early), falls(p1)):
         assert start - early_end >= 0.5 - 1e-9 and start - early_end < 1.0, (early_end, start)
     assert rises(early) == rises(p1)

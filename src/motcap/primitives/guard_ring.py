@@ -7,8 +7,9 @@ LI_WIDTH = 0.23
 MET1_WIDTH = 0.32
 CORNER_KEEP = 0.2   # contacts stay this far from the inner corners
 # An n-tap ring carries only well leakage, and each contact on it is a node of the well's resistance
-# network: at the least pitch the integrator's extracted vdda held 27349 resistors, at 4 um 3135.
-NTAP_CONTACT_PITCH = 4.0
+# network: at the least pitch the integrator's extracted vdda held 27349 resistors, at 4 um 2217 and
+# at 8 um 1266, which took integrator_step at ff and -40 C from 156 to 121 s on one core.
+NTAP_CONTACT_PITCH = 8.0
 
 
 def sides(inner, width):

@@ -105,9 +105,11 @@ so that each p net and its n partner see the same extracted capacitance.
   lies between CA's bus and the summing island's, and in each half a dummy unit lies between CA and
   Cint in the column beside the axis.
 
-The n-tap rings have a contact every 4 um instead of at the least pitch, because each contact is a
+The n-tap rings have a contact every 8 um instead of at the least pitch, because each contact is a
 node of the n-well's resistance network and the extracted cell held 27349 resistors on vdda at the
-least pitch, against 3135 at 4 um. The rings are still closed and contacted on every side
+least pitch and 2217 at 4 um, against 1266 at 8 um. At 8 um integrator_step at ff and -40 C took
+121 s on one core against 156 s at 4 um, and its figures moved by at most 0.02 points (settling
+1.135 against 1.125 %, gain 1.38 against 1.40 %), in `signoff sim` runs of the new bench outside CI. The rings are still closed and contacted on every side
 (`make rings`).
 
 `make symmetry` extracts the cell and prints, for each p net and its partner, the total capacitance
@@ -127,44 +129,50 @@ cascode bias (21.59 against 1.48 fF), caop to the PMOS bias (12.72 against 0 fF)
 
 ### integrator_step
 
-The step bench (benches/integrator_step.sp) clocks the integrator at 25 ns from reset. In a regular
-period starting at T, p1 is high from T to T + 11.9 ns, p2pc from T + 12.5 ns (t0) to T + 14.4 ns,
-and p2 from T + 15.0 ns to T + 24.4 ns, with p2sca for its first 1.6 ns. p1e rises with p1 and falls
-at T + 11.3 ns. Edges take 0.1 ns and every gap between phases is 0.5 ns. rst is high through the operating point and the first p1. Each run
-integrates four steps of 0.5 V differential. The first is regular and unmeasured. Steps 2 to 4 are
-measured, and their p2 stays high for 100 ns, so that the value they settle to is reached. Each of
-them has the regular period's edges in the 25 ns before its t0. The bench file gives every edge time.
+The step bench (benches/integrator_step.sp) clocks the integrator from reset in two transients. The
+first period is the regular one of the 25 ns clock: p1 is high from 0 to 11.9 ns, p2pc from 12.5 ns
+(t0) to 14.4 ns, and p2 from 15.0 ns to 24.4 ns, with p2sca for its first 1.6 ns. p1e rises with p1
+and falls 0.6 ns ahead of it. Edges take 0.1 ns and every gap between phases is 0.5 ns. Every later
+period k starts at Tk = 25 + 45.6 (k - 2) ns with the same edges up to p2's rise at Tk + 15.0 ns, and
+keeps p2 high for 30 ns, so that the value each step settles to is reached. rst is high through the
+operating point and the first p1. The input of each period changes 1 ns into its p1, as from a
+previous stage, with its common mode at vcmo.
 
-| Run | Samples | Assist paths | Measured steps |
+| Run | Samples, V | Output after each step, V | Paths |
 |---|---|---|---|
-| 1 | +, +, -, - | on | 2 (from +0.25 V), 3 (from +0.5 V), 4 (from +0.25 V) |
-| 2 | -, -, +, + | on | 2 (from -0.25 V), 3 (from -0.5 V), 4 (from -0.25 V) |
-| 3 | +, +, -, - | off in steps 2 and 4 | 2 and 4, both from +0.25 V |
+| 1 | +0.5 +0.5 -0.5 -0.5 +0.5 +0.5 -0.25 +0.25 -0.5 -0.5 | 0.25 0.5 0.25 0 0.25 0.5 0.375 0.5 0.25 0 | off in periods 2 and 4 |
+| 2 | -0.5 -0.5 +0.25 -0.25 +0.5 | -0.25 -0.5 -0.375 -0.5 -0.25 | on |
 
-The figures are taken as follows.
+Each kind of step is taken at both sizes from held outputs of both signs: at 0.5 V, up and down from
++0.25 and +0.5 V and from -0.25 and -0.5 V; at 0.25 V, down from +0.5 V, up from +0.375 V, up from
+-0.5 V and down from -0.375 V. The 0.25 V steps start from the largest held outputs, where a part of
+the error that follows the held output is largest against the step. Periods 2 and 4 of run 1 are
+the steps with the paths off; periods 6 and 10 are the same steps with the paths on.
 
 | Figure | Taken over | Definition |
 |---|---|---|
-| settling_error_pct | steps 2 to 4 of runs 1 and 2 | largest error of outp - outn or loadp - loadn from t0 + 10 ns to the fall of p2, over the output's step |
-| settling_error_off_pct | steps 2 and 4 of run 3 | the same |
-| assist_ratio | steps 2 and 4 | least of the error of run 3 over that of run 1 |
-| gain_error_pct | every step with the paths on: runs 1 and 2, steps 1 and 3 of run 3 | largest magnitude of (Vout(final) - Vout(before)) / (Vin Cs/Cint) - 1 |
-| window_cm_error_mv | the same ten steps | largest magnitude of (V(outp) + V(outn))/2 - vcmo from t0 + 10 ns to the fall of p2 |
-| input_capacitance_ff | the third p1 of runs 1 and 2 | charge drawn from each input source from its edge to the end of p1, over its change, the larger side |
-| current_ua | run 1, 12.5 to 37.5 ns | mean current of the supply source, the reference included |
+| settling_error_pct | periods 6 to 10 of run 1 and 2 to 5 of run 2 | largest error of outp - outn or loadp - loadn from t0 + 10 ns to the fall of p2, over the output's step |
+| settling_error_large_pct, settling_error_small_pct | the same, 0.5 V or 0.25 V steps only | the same |
+| settling_error_off_pct | periods 2 and 4 of run 1 | the same |
+| assist_ratio | periods 2 and 4 against 6 and 10 | least of the error with the paths off over that with them on |
+| gain_error_pct | every step with the paths on, 13 in all | largest magnitude of (Vout(final) - Vout(before)) / (Vin Cs/Cint) - 1 |
+| window_cm_error_mv | the same 13 steps | largest magnitude of (V(outp) + V(outn))/2 - vcmo from t0 + 10 ns to the fall of p2 |
+| input_capacitance_ff | the changes at 71.6 ns (inp falls 0.5 V) and 162.8 ns (inp rises) of run 1 | charge drawn from each input source from its edge to the end of p1, over its change, the larger side |
+| current_ua | run 1, 12.5 to 37.5 ns | mean current of the supply source over the regular first period, the reference included |
+| offset_per_step_mv | run 1 | differential output at its end over 10; its ten inputs sum to zero |
+| first_shift_mv | the first steps of runs 1 and 2 | half the difference of their gain errors, times the output step of 0.25 V |
 
-Vout is read 50 ps before p2 falls, and Vout(before) of the first step at the end of the first p1,
-while rst holds the outputs. Vin is read from the sources at the end of p1. Cs/Cint is the drawn
-ratio, which `motcap build` writes to build/spice/sc_integrator.params.sp from the design file, so a
-re-size carries over. The inputs change once, 1 ns into the third p1, after Cs has taken the held
-input, so that the charge drawn after the edge is the input's load. A measure that finds nothing
-leaves a preset value, and the run then prints no figure.
+The first step of each run, and periods 3 and 5 of run 1, which follow a step with the paths off,
+count for the gain and the window but not for settling. Vout is read 50 ps before p2 falls, and
+Vout(before) of the first step at the end of the first p1, while rst holds the outputs. Vin is read
+from the sources at the end of p1. Cs/Cint is the drawn ratio, which `motcap build` writes to
+build/spice/sc_integrator.params.sp from the design file. A measure that finds nothing leaves a
+preset value, and the run then prints no figure.
 
-Step 3 of run 3 keeps the paths on, so that step 4 starts as in run 1. In a trial of the bench with
-step 3 off as well (`signoff sim ... integrator_step` at six points, run outside CI on the extracted
-netlist), that step, a step back toward the centre from +0.5 V, gave 1.46 % (ff, 27 C) to 4.66 % (ss,
-125 C) with the paths off, against 42 to 54 % for step 2. The load, reset to vcmo, then pulls the
-output toward its final value, so the ratio for such a step says little about what the paths carry.
+Against the earlier bench, which ran three transients of four steps at 0.5 V with measured p2 of
+100 ns, this one measures four steps of 0.25 V more and repeats no step: the earlier third run
+simulated its first step a second time. The regular clock's p2 of 9.4 ns is kept in the first period
+only, as in the earlier bench, and for the supply current.
 
 ### integrator_run
 
@@ -181,104 +189,118 @@ same two points and the final differential output.
 ### Bench accuracy
 
 Both benches were checked against stand-ins whose answers are worked out by hand in the tests:
-tests/test_integrator_step.py follows a first-order integrator through all four steps of each run
-(errors within 1 % of the hand values, gain error within 0.003 points), and
-tests/test_integrator_run.py follows the summing island's charge over sixteen periods (99.77 mV by
-hand for Cs's summing plate held at vcmo).
+tests/test_integrator_step.py follows a first-order integrator through both runs of the step bench,
+and tests/test_integrator_run.py follows the summing island's charge over sixteen periods (99.77 mV
+by hand for Cs's summing plate held at vcmo).
 
-integrator_step runs at reltol 1e-4, with steps that may grow to 5 ns where nothing moves and a time
-point every 1 ns from each rise of p2 to t0 + 10 ns. In `signoff sim` runs at ss and 125 C on the
-extracted netlist of the design before the redesign, outside CI, the worst error was:
+integrator_step runs at reltol 2e-4, with steps that may grow to 5 ns where nothing moves and a time
+point every 1 ns from each rise of p2 to t0 + 10 ns. At ff and -40 C on the extracted landed design,
+with its n-tap contacts at 8 um, `signoff sim signoff/sc_integrator.toml integrator_step --corner ff
+--at temp=-40` with the bench's reltol set in a copy, outside CI, gave:
 
-| Settings | settling_error_pct | gain_error_pct | Time points, run 1 |
-|---|---|---|---|
-| steps to 0.5 ns, a time point at t0 + 10 ns | 5.295 | 4.009 | 1480 |
-| steps to 2 ns, a time point at t0 + 10 ns | 5.246 | 4.018 | 985 |
-| steps to 5 ns, time points every 1 ns to t0 + 10 ns (the bench) | 5.299 | 4.046 | 981 |
+| reltol | settling_error_pct | gain_error_pct | offset_per_step_mv | first_shift_mv |
+|---|---|---|---|---|
+| 1e-5 | 1.157 | 1.386 | 0.360 | 0.970 |
+| 1e-4 | 1.136 | 1.379 | 0.346 | 0.935 |
+| 2e-4 (the bench) | 1.123 | 1.361 | 0.317 | 0.941 |
+| 3e-4 | 1.113 | 1.443 | 0.503 | 1.009 |
 
-reltol 1e-3 was rejected: at ss and 125 C it gave 5.404 against 5.296 %, and at tt and 27 C a gain
-error of 4.535 against 4.281 %.
+2e-4 stays within 0.04 points and 0.05 mV of 1e-5; 3e-4 moved the gain error by 0.06 points and the
+offset by 0.14 mV, and was rejected.
 
-integrator_run runs at the default reltol of 1e-3. On the same design at ss and 125 C the drift was 5.455 mV at reltol
-1e-4, 5.531 mV at 1e-3, 5.056 mV at 3e-3 and 5.154 mV at 1e-2, each run outside CI with `signoff sim`.
-Runs with the same settings did not repeat exactly: another run at 1e-4 gave 5.505 mV, and two more
-at 1e-3 gave 5.515 and 5.529 mV (the last in CI). We have not found why.
+The measured p2 lasts 30 ns, and the bench reads a step's final value at t0 + 32.45 ns. To show that
+it is reached by then, the earlier bench, whose measured p2 lasted 100 ns, was run with its output
+written out (a copy of the deck with wrdata, `signoff sim` at ff and ss, -40 and 125 C, steps of 0.25
+and 0.5 V, outside CI). From t0 + 32.45 ns to t0 + 102.45 ns the output of a step with the paths on
+moved by at most 0.015 % of the step (ff, 125 C), and from t0 + 42.5 ns on it moves along a straight
+line, a drift of the held outputs at 125 C. With that line, fitted from t0 + 42.5 to t0 + 102.45 ns,
+taken off, the output at t0 + 32.45 ns differs from it by at most 0.0055 % of the step in every step
+with the paths on (ss, -40 C), and by 0.13 % in the steps with them off (ss, 125 C), whose settling
+errors are 16 to 47 %.
+
+integrator_run runs at the default reltol of 1e-3 with time steps of at most 2 ns. At ff and -40 C
+the drift was 5.342 mV with steps of at most 0.5 ns and 5.272 mV with 2 ns.
+
+Runs of the same deck on the same extracted netlist repeat byte for byte. Two extractions of the same
+layout do not: Magic numbers the pieces of each net and the wiring elements differently from one
+extraction to the next. Of two extractions of the integrator made one after the other with `signoff
+extract` (this release), every line differed in its names, and the two were the same once the piece
+suffixes and element names were stripped and the lines sorted. ngspice orders its matrix by those
+names, so the same circuit is solved in another order, which moved summing_drift_mv by up to 0.09 mV
+between runs, and input_capacitance_ff by 0.7 fF in the step bench (2338.4 and 2337.7 fF at tt,
+-40 C, in the nine-point run and the sign-off run of this release).
 
 ### Run time
 
-One run at ss and 125 C on the extracted netlist of the committed design, with `signoff sim ... -j 1`
-pinned to one core while a CI run used two others, took 158.7 s for integrator_step and 141.2 s for
-integrator_run, extraction included. Before the redesign they took 140.6 and 123.3 s. integrator_step
-is over its 150 s, and integrator_run's ngspice part, about 120 s, is at its 120 s.
+`make signoff` of this release's tree, pinned to two cores (`taskset -c 0,1`, outside CI, on a copy
+of the working tree before its commit), took 1572 s: spec 771 s and faults 799 s, the rest building,
+DRC, LVS and extraction. The review's CI run of the last release took 1680 s for spec and 1402 s
+for faults on two cores. The time of each run on one core, from the run folders of spec in that
+sign-off run (run.sp written to run.log's last line), against the review's:
 
-The run of the nine-point table took 459 s for spec and 1077 s for faults on eight cores, where the
-CI run before the redesign took 411 and 1204 s. On two pinned cores that CI run took 3245 s, about
-53 minutes against the budget of 40. The redesign adds 13 to 15 % to each integrator run and nothing
-else, so signoff run on two cores is still over its budget. Twelve integrator_step runs stand in
-spec (the nine points and three more at 27 C for the input_capacitance row, which has no
-temperatures of its own), nine integrator_run runs, and nine more of each in the faults no_assist_path
-and cs_summing_plate_at_vcmo. Every corner, temperature and fault stays.
+| Bench | Runs in spec | Runs in faults | One run, before (s) | One run, now (s) |
+|---|---|---|---|---|
+| integrator_step | 12, now 9 | 9 (no_assist_path) | 122 to 142, 175 to 188 for the three without a temperature | 74 to 89 |
+| integrator_run | 9 | 9 (cs_summing_plate_at_vcmo) | 121 to 150 | 46 to 66 |
+| ota_ac | 9 | 27 (half_input_pair, wide_cmfb_load, long_cascode_bias) | 25 to 32 | 17 to 29 |
+| ota_startup | 9 | 9 (no_startup) | about 15 | 5.5 to 8.8 |
+| ota_offset | 30 | | not given | 0.4 to 0.7 |
+| aux_dc | 9 | | not given | 0.3 to 0.5 |
+
+What took the time off, every row, point, sample and fault kept:
+
+- The lock's input_capacitance row now has the nine points of the others, so the three runs
+  without a temperature are gone.
+- integrator_step simulates 643 ns in two transients, where the earlier bench simulated 1114 ns in
+  three: each measured p2 lasts 30 ns, which is enough (Bench accuracy), no step is simulated twice,
+  and the bench runs at reltol 2e-4.
+- integrator_run takes time steps of up to 2 ns where it took 0.5 ns.
+- The guard rings' n-tap contacts are 8 um apart, not 4 um. The extraction keeps a resistor for
+  each contact, and the vdda network of the integrator fell from 2217 to 1266 resistors; at ff and
+  -40 C integrator_step went from 156 to 121 s on one core at reltol 1e-4.
 
 ## Figures
 
-The figures below are from `signoff run signoff/sc_integrator.toml` on the committed design, run on
-eight cores before the commit, on the extracted netlist with one ngspice thread a run:
+The figures below are from `make signoff` of this release's tree (the sign-off run of Run time,
+pinned to two cores, on a copy of the working tree before its commit), on the extracted netlist with
+one ngspice thread a run. settling_error_pct is the larger of the two sizes' columns.
 
-| Corner | Temp (C) | settling_error_pct | settling_error_off_pct | assist_ratio | gain_error_pct | window_cm_error_mv | current_ua | summing_drift_mv |
-|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 0.76 | 31.38 | 25.51 | 1.12 | 17.1 | 615.0 | 4.56 |
-| tt | 27 | 0.64 | 37.86 | 36.99 | 1.16 | 22.8 | 616.6 | 3.76 |
-| tt | 125 | 0.21 | 47.00 | 114.5 | 1.19 | 35.7 | 622.2 | 4.16 |
-| ss | -40 | 0.58 | 32.99 | 30.87 | 1.01 | 18.4 | 611.1 | 3.60 |
-| ss | 27 | 0.55 | 39.84 | 52.70 | 1.03 | 23.2 | 613.6 | 3.21 |
-| ss | 125 | 0.17 | 49.32 | 305.3 | 1.03 | 37.8 | 619.8 | 2.23 |
-| ff | -40 | 0.81 | 30.36 | 10.28 | 1.31 | 18.3 | 619.3 | 5.07 |
-| ff | 27 | 0.77 | 36.45 | 12.85 | 1.37 | 22.5 | 620.0 | 4.46 |
-| ff | 125 | 0.71 | 45.21 | 20.61 | 1.38 | 33.9 | 624.6 | 6.35 |
+| Corner | Temp (C) | settling, 0.5 V (%) | settling, 0.25 V (%) | settling_error_off_pct | assist_ratio | gain_error_pct | window_cm_error_mv | current_ua | offset_per_step_mv | first_shift_mv | summing_drift_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.59 | 1.10 | 29.56 | 27.72 | 1.17 | 18.0 | 619.3 | 0.30 | 0.86 | 4.45 |
+| tt | 27 | 0.47 | 0.71 | 35.76 | 47.52 | 1.12 | 22.3 | 620.1 | 0.20 | 0.84 | 3.97 |
+| tt | 125 | 0.25 | 0.90 | 44.51 | 277.1 | 1.11 | 33.6 | 624.5 | 0.16 | 0.87 | 2.99 |
+| ss | -40 | 0.53 | 0.83 | 31.38 | 18.17 | 0.98 | 19.3 | 615.5 | 0.14 | 0.75 | 2.66 |
+| ss | 27 | 0.43 | 0.60 | 37.94 | 28.48 | 0.98 | 22.9 | 617.0 | 0.15 | 0.80 | 2.80 |
+| ss | 125 | 0.38 | 1.70 | 47.00 | 71.77 | 0.93 | 36.8 | 622.0 | 0.05 | 0.81 | 2.29 |
+| ff | -40 | 0.59 | 1.12 | 28.39 | 12.50 | 1.36 | 17.9 | 623.7 | 0.32 | 0.94 | 5.67 |
+| ff | 27 | 0.58 | 0.72 | 34.20 | 15.63 | 1.39 | 21.9 | 623.5 | 0.33 | 0.95 | 4.73 |
+| ff | 125 | 0.47 | 1.08 | 42.57 | 27.30 | 1.30 | 31.9 | 626.9 | 0.17 | 0.94 | 4.80 |
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| settling_error | at most 1 % | 0.81 % | ff, -40 C | met at every point |
-| integrator_gain_error | at most 2 % | 1.38 % | ff, 125 C | met at every point |
-| window_output_common_mode | at most 20 mV | 37.8 mV | ss, 125 C | met at -40 C only (17.1 to 18.4 mV) |
-| summing_node_drift | at most 20 mV | 6.35 mV | ff, 125 C | met |
-| assist_ratio | at least 3 | 10.28 | ff, -40 C | met |
-| supply_current | at most 650 uA | 624.6 uA | ff, 125 C | met |
-| area | at most 30000 um2 | 27888 um2 | | met |
+| settling_error | at most 1 % | 1.70 % | ss, 125 C | 0.5 V steps met at every point (0.59 % at worst); 0.25 V steps miss at four points; pending |
+| integrator_gain_error | at most 2 % | 1.39 % | ff, 27 C | met at every point |
+| window_output_common_mode | at most 20 mV | 36.8 mV | ss, 125 C | met at -40 C only (17.9 to 19.3 mV); pending |
+| window_common_mode_guard (own) | at most 40 mV | 36.8 mV | ss, 125 C | met |
+| summing_node_drift | at most 20 mV | 5.67 mV | ff, -40 C | met |
+| assist_ratio | at least 3 | 12.50 | ff, -40 C | met |
+| supply_current | at most 650 uA | 626.9 uA | ff, 125 C | met |
+| area | at most 30000 um2 | 27204 um2 | | met |
 | aux_loop_gain | at least 20 | 22.41 | ff, 125 C | met |
-| input_capacitance (stretch) | measured | 2164 fF at tt | | 2054 to 2260 fF |
+| input_capacitance (stretch) | measured | 2337.7 fF at tt, -40 C | | 2187.4 to 2494.9 fF |
 
-The main OTA's worst figures in the same run match doc/fc_ota.md within 0.1 dB, 0.1 MHz, 0.1 deg
-and 0.1 mV. The worst settling points are now at -40 C and at ff, not at ss and 125 C. We have not
-probed why.
+Against the landed design's run of doc/sizing.md, with the earlier bench, the 0.5 V steps read the
+same within 0.1 points; the rows that changed are settling_error, which now counts the 0.25 V steps,
+and integrator_gain_error, which reads 1.39 % against 1.22 %, its worst now a step after a step with
+the paths off (period 5 of run 1); over the other steps with the paths on it is 0.64 % at worst at
+ff. The input capacitance reads 2187 to 2495 fF against the earlier bench's 2054 to 2260 fF; at
+both of its edges now one input falls and the other rises, and we have not probed the difference.
 
-Each step at ss and 125 C, from the same run:
-
-| Run | Step | From (V) | Sample | settling error (%) | gain error (%) | window common mode (mV) |
-|---|---|---|---|---|---|---|
-| 1 | 1 | 0 | + | 0.33 | 0.81 | 17.0 |
-| 1 | 2 | +0.25 | + | 0.05 | -0.58 | 31.7 |
-| 1 | 3 | +0.5 | - | 0.12 | -0.22 | 35.1 |
-| 1 | 4 | +0.25 | - | 0.05 | -0.12 | 37.8 |
-| 2 | 1 | 0 | - | 0.36 | 0.11 | 21.5 |
-| 2 | 2 | -0.25 | - | 0.06 | -0.70 | 37.0 |
-| 2 | 3 | -0.5 | + | 0.17 | -0.09 | 31.7 |
-| 2 | 4 | -0.25 | + | 0.11 | -0.01 | 33.5 |
-| 3 | 2, paths off | +0.25 | + | 49.32 | | |
-| 3 | 3 | +0.5 | - | 1.17 | 1.03 | 33.1 |
-| 3 | 4, paths off | +0.25 | - | 15.99 | | |
-
-The two runs now agree within 0.15 points of settling error and gain error step for step, where
-before the first steps of the two signs gained -1.7 and -4.0 %. Step 3 of run 3 follows a step with
-the paths off, so CA still holds the copy from before that step. Its gain error of 1.03 % is the
-largest but one of the ten steps the row reads at this point.
-
-The input capacitance differs by edge direction as before: 2327 to 2344 fF for an input that falls
-and 1859 to 1865 fF for one that rises, at ss and 125 C.
-
-The figures above are of the design before the sizing loop, which took the switches' PMOS finger
-from 8 to 6.5 um and narrowed four device groups of the main OTA. The signoff run of that design is
-in doc/sizing.md.
+A run of integrator_step alone with the bench as committed, whose first period also reads the value
+at t0 + 10 ns (design review, case 55), gave the same worst figures within 0.03 points and 0.02 mV
+(`signoff sim signoff/sc_integrator.toml integrator_step -j 6`, outside CI): settling 1.677 % and
+gain 1.392 %. The two runs' extractions differ in their names only (Bench accuracy).
 
 ## Redesign
 
@@ -337,6 +359,170 @@ integrator then held 32929 resistors on vssa, against about 600 with the same wi
 fingers, and integrator_step at ss and 125 C took 429 s on one core against 140 s. The committed
 design draws eight 5 um fingers, and the nine-point table above is its own run.
 
+### Steps of two sizes
+
+With a step of 0.25 V the landed design missed the settling row at four points, where the 0.5 V step
+met it at all nine (before, from `signoff sim signoff/sc_integrator.toml integrator_step --at
+step=0.25` on the extracted design of 586d0cc with the earlier bench, outside CI): 1.19 % at ss and
+-40 C, 1.11 % at ss and 27 C, 1.09 % at ff and -40 C and 1.03 % at ff and 27 C, against 0.54 to
+0.60 % at those points for 0.5 V.
+
+We split the error of the three measured steps of the earlier bench's first run into a part that
+follows the held output and a part that follows the step, by least squares over the three steps, on
+waveforms of the output 10 ns after t0 (probe decks run with `signoff sim` on a copy of the bench
+that writes the nodes out, outside the repository). At ff and -40 C with 0.25 V steps the error is
+0.50 % of the held output and -0.07 % of the step on the extracted cell, and 0.49 % and 0.47 % on the
+schematic. The held part is made when p2sca falls: just after it, at t0 + 4.5 ns, it is 6.4 % of the
+held output on the schematic, and the main OTA then takes it away with a time constant of about
+2.8 ns. We replaced one switch class at a time in the schematic by an ideal switch and ran the same
+deck:
+
+| Schematic at ff, -40 C | Held part at t0 + 10 ns (% of held output) | Step part (% of step) |
+|---|---|---|
+| as drawn | 0.49 | 0.47 |
+| S9 ideal | -0.14 | 0.07 |
+| S10 ideal | 0.10 | 0.07 |
+| auxiliary OTAs as ideal unity buffers | 0.52 | 0.47 |
+| S7 to S12 and both buffers ideal | 0.00 | 0.16 |
+
+The held part is the channel charge of S9 and S10 when p2sca falls, not the buffer's copy. Each
+device's channel charge grows with the voltage of the node it leaves, so the part that S9 leaves on
+the output follows the output's level. S10 opens first, as its nodes sit at vcmo, which leaves CA
+floating while S9 still conducts, so S9's charge goes mostly to the output.
+
+Each attempt below was built on a copy of the tree and run with the earlier bench at two step sizes
+(`signoff sim signoff/sc_integrator.toml integrator_step --corner ff,ss --at temp=-40,125 --at
+step=0.25,0.5`, on the extracted cell, outside CI). Figures are settling error at 0.25 / 0.5 V, in %.
+
+| Attempt | Change | ff, -40 C | ff, 125 C | ss, -40 C | ss, 125 C | Gain error, worst (%) |
+|---|---|---|---|---|---|---|
+| landed | | 1.09 / 0.60 | 0.68 / 0.51 | 1.19 / 0.54 | 0.79 / 0.44 | 1.22 |
+| 1 | S10 on p2, so that S9 opens first with CA's other plate held; a dummy S13 of 3/2 fingers on each output, gated by the opposite phase | 1.15 / 0.95 | 2.76 / 2.54 | 1.35 / 0.85 | 2.67 / 2.30 | 3.31 |
+| 2 | S10 on p2, no dummy | 0.71 / 0.56 | 1.62 / 1.68 | 0.90 / 0.52 | 1.41 / 1.35 | 1.27 |
+| 3 | attempt 2 with p2sca of 2.0 ns | 0.88 / 0.57 | 1.40 / 1.46 | 0.60 / 0.35 | 0.73 / 0.74 | 1.29 |
+| 4 | attempt 2 with CA of 7 units | 1.14 / 1.07 | 1.34 / 1.78 | 0.62 / 0.84 | 0.97 / 1.09 | 1.80 |
+| 5 | S10 on a phase of its own, p2scr, which falls 0.4 ns after p2sca, so that S9 opens first and S10 still kicks | 0.26 / 0.54 | 3.50 / 1.65 | 0.51 / 0.50 | 3.55 / 1.33 | 1.68 |
+
+- **Attempt 1.** On the schematic at ff and -40 C the dummy and the later S10 took the held part to
+  0.04 % and the step part to -0.09 %, and the settling error to 0.19 %. On the extracted cell the
+  wider rows moved the routing of Cs's plates: their coupling fell from 16.9 to 12.9 fF a side, and
+  the worst gain error went to 2.4 to 3.3 % at the twelve points run (tt as well); at ff and -40 C
+  every step's gain error was negative. The dummy's share of S9's charge also changes
+  with temperature: at ff and 125 C on the schematic it overcompensated, -0.62 % of the held output.
+- **Attempt 2.** S9 opens first with CA's other plate held at vcmo, so its charge splits between
+  the output and CA. The low temperatures improve; at 125 C the steps up from +0.25 V miss. In both
+  designs the output is still about 86 mV short of a 250 mV step when p2sca falls at ff and 125 C;
+  in the landed design the kick of S10 opening made up 10 mV more of it within 0.4 ns, which
+  attempt 2 lacks.
+- **Attempt 3.** A longer p2sca lets CA finish its transfer at ss, and every ss point meets the row
+  at both sizes, but ff and 125 C still misses.
+- **Attempt 4.** More CA delivers more of the step but loads the output; worse at three points.
+- **Attempt 5.** Two new ports, p2scr and p2scrb, and their sources in the bench of this release,
+  whose step lines give the figures of this row. At -40 C S9 now opens with CA's plate held and S10's
+  kick comes after it, and both sizes meet the row with room. At 125 C the steps toward the output's
+  ends miss by more than in the landed design: the kick that S10 gave while S9 still conducted had
+  made up part of those steps, which are slow at 125 C (attempt 2).
+
+The bench of this release starts its 0.25 V steps from the largest held outputs (+-0.375 and +-0.5
+V), where the part that follows the held output is largest against the step. On the landed design it
+reads (`signoff sim signoff/sc_integrator.toml integrator_step -j 2`, this release, outside CI; the
+same figures stand in the sign-off run of the Figures below):
+
+| Point | 0.25 V steps, worst (%) | Which step | 0.5 V steps, worst (%) |
+|---|---|---|---|
+| tt, -40 C | 1.10 | +0.375 to +0.5 V and -0.375 to -0.5 V | 0.59 |
+| tt, 27 C | 0.71 | +0.375 to +0.5 V | 0.47 |
+| tt, 125 C | 0.90 | -0.375 to -0.5 V | 0.25 |
+| ss, -40 C | 0.83 | +0.5 to +0.375 V | 0.53 |
+| ss, 27 C | 0.61 | +0.5 to +0.375 V | 0.43 |
+| ss, 125 C | 1.68 | -0.375 to -0.5 V | 0.38 |
+| ff, -40 C | 1.12 | +0.5 to +0.375 V | 0.59 |
+| ff, 27 C | 0.72 | +0.5 to +0.375 V | 0.58 |
+| ff, 125 C | 1.07 | -0.375 to -0.5 V | 0.47 |
+
+The 0.5 V steps meet the row at all nine points, and the 0.25 V steps miss it at four. Two causes
+remain, one for each temperature: at -40 C the channel charge of S9, which follows the held output
+(attempt 5 removes it there), and at 125 C the slow steps toward the output's ends, each output then
+0.25 V from vcmo, which attempt 5 makes worse. We have not probed the second; the auxiliary buffer's
+specified range ends there (aux_dc reads its loop gain from 0.85 to 1.35 V, doc/aux_ota.md).
+integrator_gain_error is met at all nine points with both sizes, 1.39 % at worst (ff, 27 C).
+
+None of the five attempts meets the settling row at all points at both sizes, so the design keeps
+the landed switches and phases, and settling_error keeps its pending row with the figures above.
+The clock has no temperature, so attempt 5's phase and the landed one cannot each serve where it is
+better. The next attempt is the 125 C cause: a probe of the steps toward the output's ends, the
+buffer's copy onto CA and the main OTA's cascodes there.
+
+### The disabled mode
+
+With the paths held low, a step ends 1.4 to 1.9 points further from Cs/Cint than the same step with
+them on, and the step after it is off by 1.2 to 1.4 points as well. At ff and 27 C in the earlier
+bench's run at 0.25 V (`--at step=0.25`, before), the +0.25 V step from +0.125 V gained 2.22 % with
+the paths off against 0.29 % on, and the step back to the centre 1.31 % against -0.35 %; at ss and
+125 C, 1.28 against -0.29 % and 1.06 against -0.31 %. The new bench at ff and -40 C gives 1.97 and
+1.48 % for its two steps with the paths off, and 1.22 and 1.40 % for the steps that follow them,
+against -0.53 to 0.32 % for every other step (`signoff sim` at ff and -40 C on the
+landed design, n-tap contacts at 4 um, reltol 1e-4).
+
+The schematic shows none of it (0.34 and -0.36 % with the paths off at ff and -40 C), so it comes
+from the wiring. The summing island couples to CA's plates: 4.58 fF to each output plate (caop,
+caon) and 1.67 and 1.04 fF to the input plates (caip, cain) in the extraction of the landed design.
+With the paths on, the output plate follows the output in p2sca and the input plate steps from the
+other input to vcmo, so in every step these couplings move charge onto the island in p2, as a
+slightly larger Cint and a slightly smaller Cs. With the paths off both plates float through p2, and
+the same charge arrives only in the next p1, when S7 and S8 copy the new levels onto CA; the output
+keeps it, so it shows in the gain of the step that follows. By hand the off step is larger by
+4.58 / 576 + 1.36 / 288 = 0.80 + 0.47 = 1.27 % (the mean of the two input-plate couplings), against
+the 1.4 to 1.9 points measured; the rest we have not traced.
+
+It is no fault of the assisted design: in normal operation the same charge moves in every p2 and
+is part of the gain that integrator_gain_error reads, 1.2 % at worst over the on-steps. The gain row
+reads every step with the paths on, so its worst figure is a step that follows a step with the
+paths off (periods 3 and 5 of run 1). A mode with the paths held low should hold CA's plates, or
+take the next period as lost; the bench keeps those steps in the row as before.
+
+### Offset
+
+Run 1's ten inputs sum to zero, so the differential output at its end over ten is the offset a step
+(offset_per_step_mv). The first steps of the two runs, +0.5 and -0.5 V after rst, give the shift of
+the first step (first_shift_mv), half the difference of their gain errors times the output step.
+Nominally, in the sign-off run of the Figures, the offset is 0.05 to 0.33 mV a step and the first
+step's shift 0.75 to 0.95 mV, both positive at every point. Two extractions of the same layout gave
+0.20 and 0.29 mV a step and 0.84 and 1.03 mV at tt and 27 C (Bench accuracy), so the nominal figures
+are known to about 0.1 and 0.2 mV.
+
+The main OTA's input offset Vos sets both, by hand. rst holds the summing nodes at vcmi, not at the
+offset, so when it falls the output moves by Vos (1 + Cp/Cint) to bring the island to Vos, and every
+p2 then joins Cs's plate, held at vcmi in p1, to an island at Vos and moves Cs Vos more. The first
+step is therefore shifted by about Vos (1 + (Cs + Cp)/Cint), 1.6 Vos, and every step by Vos Cs/Cint,
+half of Vos, a ratio of 3.2. With the main OTA's offset sigma of 3.48 mV (30 samples at tt in the
+sign-off run) that is 5.6 mV for the first step and 1.7 mV a step.
+
+Over 20 mismatch samples at tt and 27 C (`signoff sim signoff/sc_integrator.toml integrator_step
+--corner tt --at temp=27 --samples 20`, this release, outside CI), we fitted each sample's thirteen
+measured steps (kind 4) with a shift per step S and a gain error e that scales with the step:
+
+| Figure over 20 samples | Mean | Sigma | Least | Greatest |
+|---|---|---|---|---|
+| first_shift_mv | 0.95 | 5.80 | -10.75 | 10.23 |
+| shift a step S (mV), fitted | 0.26 | 2.20 | | |
+| offset_per_step_mv | 0.20 | 2.94 | -5.97 | 4.90 |
+| gain error e that scales with the step (%), fitted | -0.15 | 0.03 | | 0.23 in magnitude |
+| gain_error_pct | 2.26 | 0.93 | 1.21 | 4.30 |
+
+The first step's shift and S move together (correlation 0.997, first_shift_mv = 2.57 S + 0.28 mV),
+so one offset sets both, and the first steps of the two signs have equal and opposite gain errors
+within 0.13 points in every sample. 11 of the 20 samples read over 2 % of gain error, all of it the
+offset's shift: the part that scales with the step stays at 0.23 % or less. The measured shifts are
+about 1.0 and 1.3 times the hand values from the OTA's sigma alone, and their ratio is 2.57 against
+3.2, so some of the shift a step comes from elsewhere; the auxiliary buffers' offsets, copied onto CA
+every p1, would add a shift a step and none at rst, but we have not separated them. S5 and S6 are
+mirror images on the two sides, so their charge when rst falls is common mode but for the layout's
+small differences and the samples' mismatch; we did not separate their share either. No row of the
+specification bounds these shifts. A reset that stores the main OTA's offset on Cint, or sampling
+with the offset on Cs (correlated double sampling), would remove most of both; they are design work
+for the mismatch issue that follows.
+
 ### Window common mode
 
 window_output_common_mode stays unmet at six points, at 27 and 125 C. It has two parts:
@@ -356,22 +542,27 @@ its pending row with the best figures.
 
 ### Faults and cases
 
-Both integrator fault patches were written again for the redesigned generator. The results are from
-the run of the nine-point table above.
+The fault results are from the sign-off run of the Figures.
 
 - no_assist_path (tests/faults/no_assist_path.patch) removes S7 to S11 and CA from the generator and
   keeps the p2sca and p2pc ports on two small gates that join nothing else. It is caught by
-  spec:assist_ratio, 0.998 to 1.004 at the nine points against at least 3.
+  spec:assist_ratio, 0.995 to 1.004 at the nine points against at least 3.
 - cs_summing_plate_at_vcmo (tests/faults/cs_summing_plate_at_vcmo.patch) holds Cs's summing plate at
-  vcmo in p1e. It is caught by spec:summing_node_drift, 100.6 to 104.1 mV at the nine points against
+  vcmo in p1e. It is caught by spec:summing_node_drift, 100.4 to 105.0 mV at the nine points against
   at most 20 mV.
 - half_input_pair, wide_cmfb_load, no_startup and no_guard_ring are caught as before. long_cascode_bias
   is still not caught and keeps its pending row.
+- The main OTA's common-mode reference on vcmi (tests/cases/ota_reference_at_vcmi.patch), the mutant
+  of design review case 54, takes the window common mode to 100.8 mV on the schematic at tt in
+  tests/test_sc_integrator.py, over the 40 mV of the own row window_common_mode_guard, which the
+  sound design meets at every point (36.8 mV at worst). It is a case of the tests, not a [[fault]],
+  because the locked window row that it breaks is pending.
 - The crossed pre-charge case (tests/cases/crossed_precharge.patch) on the schematic at tt gives
-  8.93 % against 22.18 % with both paths off, in tests/test_sc_integrator.py. The SCA path still
-  carries the output, so the crossed case is not worse than no assistance, and that test stays a
-  listed miss (motcap:cases:crossed_precharge_worse_than_off in signoff/pending). A second test
-  asserts that the crossed case misses the 1 % settling row, which it does. CA is now sized with the
-  extracted wiring, and the clean integrator on the schematic at tt gives 1.72 %
-  (`signoff sim signoff/sc_integrator.toml integrator_step --schematic --corner tt`), so the second
-  test still does not tell the two apart.
+  17.18 % (8.75 % for the 0.5 V steps) against 20.90 % with both paths off, in
+  tests/test_sc_integrator.py. The SCA path still carries the output, so the crossed case is not
+  worse than no assistance, and that test stays a listed miss
+  (motcap:cases:crossed_precharge_worse_than_off in signoff/pending). A second test asserts that the
+  crossed case misses the 1 % settling row, which it does; the clean integrator on the schematic
+  at tt and 27 C misses it too, 2.02 % (1.40 % for the 0.5 V steps; `signoff sim
+  signoff/sc_integrator.toml integrator_step --schematic --corner tt --at temp=27`, this release),
+  because CA is sized with the extracted wiring, so that test still does not tell the two apart.
