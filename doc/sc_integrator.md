@@ -540,6 +540,34 @@ The attempts above each took part of it off (60.8 to 33.9 mV at ff and 125 C), b
 static part, which is the next cause to work. We have not declared the row out of reach, and it keeps
 its pending row with the best figures.
 
+Probes for the common-mode work that follows, on the landed design (this release, decks outside the
+repository run with `signoff sim` on the schematic and the extracted fc_ota):
+
+- The main OTA alone with its outputs 0.5 V apart and the common-mode loop closed (level-shifted
+  unity feedback, as ota_offset, with 0.25 V more and less in the two shifts) sits -5.8 to 1.6 mV from
+  vcmo on the schematic and 0.0 to 8.8 mV on the extracted cell over the nine points, 8.8 mV at ss
+  and 125 C. The extracted cell alone therefore explains about 7 mV of the static part, not the 21.6
+  mV that the integrator shows. Inside the extracted OTA at ss and 125 C the pieces of vdda span
+  6.1 mV (1.7926 to 1.7986 V), vssa 2.4 mV, vbp 3.4 mV and vcmfb 2.3 mV. vbp and vcmfb are gate lines
+  of mirrors that also carry their diode's drain current (20 and 40 uA), so the PMOS sources see
+  gate voltages a few millivolts apart from their reference diodes.
+- The output common mode follows each device's threshold with the sensitivities below (1 mV on one
+  finger's gate, schematic at tt and 27 C, operating point of ota_offset). The largest come from the
+  bias devices, not from the sense pair: MB2 2.89 mV, MCT2 and MCT4 1.97 mV, MPB1 1.39 mV and MCD
+  1.06 mV per mV, against 0.24 mV for MC1 to MC4. The CMFB's transconductance is set by its
+  degeneration (about I / 0.25 V, to keep both pairs alive with the outputs apart), so a current error
+  of any source reaches the output common mode at 5 to 10 mV per uA. Weighting each finger by
+  3.36 mV um / sqrt(W L) gives a sigma of 8.8 mV against the 9.9 mV of 30 schematic samples of
+  ota_offset (12.9 mV extracted).
+- With the CMFB replaced by the steady state of a switched-capacitor one (vcmfb equal to a replica
+  diode's gate plus the output common mode's error, as a controlled source), the same weighting gives
+  2.1 mV, four times less, with the same devices leading.
+
+In 20 mismatch samples of integrator_step at tt and 27 C (the run of Offset above) the window common
+mode has a mean of 28.7 mV, a sigma of 13.4 mV and a worst of 56.9 mV, 15 samples over 20 mV; the
+gain error a mean of 2.26 %, a sigma of 0.93 % and a worst of 4.30 %, 11 samples over 2 %, all but
+0.23 points of it the offset's shift (Offset).
+
 ### Faults and cases
 
 The fault results are from the sign-off run of the Figures.
