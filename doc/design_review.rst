@@ -363,9 +363,10 @@ integrator from the runs named in doc/sc_integrator.md.
      - high
      - Locked row window_output_common_mode.
      - tests/test_integrator_step.py by hand (19.9 and 20.1 mV from a stand-in's common-mode
-       error); integrator_step, 36.8 mV worst (ss, 125 C), met at -40 C only; about 20 mV of it is a
-       static error of the extracted main OTA with the outputs apart at 125 C; in signoff/pending,
-       with the own row window_common_mode_guard at 40 mV until it is met (case 54)
+       error); integrator_step, 36.8 mV worst (ss, 125 C), met at -40 C only; its static part, 27.8
+       mV at ss and 125 C, falls to 3.1 mV with the supply wiring's resistance taken out of the
+       extracted integrator (doc/sc_integrator.md, Window common mode); in signoff/pending, with the
+       own row window_common_mode_guard at 40 mV until it is met (case 54)
      - open
    * - 39
      - Dividing the load's error by its own change fails after a step back to the centre.

@@ -562,6 +562,26 @@ repository run with `signoff sim` on the schematic and the extracted fc_ota):
 - With the CMFB replaced by the steady state of a switched-capacitor one (vcmfb equal to a replica
   diode's gate plus the output common mode's error, as a controlled source), the same weighting gives
   2.1 mV, four times less, with the same devices leading.
+- Inside the extracted integrator at ss and 125 C, 100 ns into a p2 with the outputs at +-0.25 V
+  (the earlier bench's step, written out at that instant), the output common mode is 27.8 mV above
+  vcmo, and the sense devices' gates sit within 0.1 mV of the output ports. The same netlist with
+  every resistor between pieces of vdda and of vssa set to 1 milliohm gives 3.1 mV; with only vdda's so
+  set 19.0 mV, with only vssa's 11.6 mV. The static part is therefore the supply wiring's drop: the
+  NMOS sinks, tail and CMFB tails in the main row sit at 6.1 to 6.6 mV on vssa, while the reference
+  and bias devices MB1, MB2 and MB3 in the bias row sit at 3.2 mV, so the sinks carry less than their
+  ratio; on vdda the PMOS sources sit 1.4 to 2.0 mV above their reference MPB1. Each uA of such an
+  error moves the common mode by 5 to 10 mV (above).
+
+Attempt 1 of the common-mode work: supply stubs every 2 slots instead of 4 (route.py), so that each
+supply bus rises to its track at twice as many points. On a copy of the tree (`signoff sim
+signoff/sc_integrator.toml integrator_step ota_ac ota_offset --samples 30`, this release, outside
+CI) the static probe at ss and 125 C fell from 27.8 to 23.0 mV and the window common mode from 36.8
+to 31.6 mV (14.96 to 31.60 mV over the nine points, met at four of them, ss at 27 C at 19.97
+mV), but the extra stubs moved the routing of the integrator's signal nets: settling error 1.50 % at
+ff and -40 C and over 1 % at seven points, gain error 1.59 to 2.01 % (2.01 % at ff and 125 C), and
+output_common_mode_mismatch 43.7 mV. The design keeps the stubs every 4 slots. The next attempts are
+the bias devices on the sinks' rail, and the switched-capacitor CMFB, which lowers the weight of
+every such current error about four times (above).
 
 In 20 mismatch samples of integrator_step at tt and 27 C (the run of Offset above) the window common
 mode has a mean of 28.7 mV, a sigma of 13.4 mV and a worst of 56.9 mV, 15 samples over 20 mV; the
