@@ -2,7 +2,8 @@ main OTA open-loop gain, closed-loop margins, output common mode and swing gain
 
 * Every loop is broken at one point in each of its two paths and measured twice, once with a
 * series voltage source and once with a shunt current source, in two copies of the same circuit.
-* The x side of a break is the gate it drives and the y side the node that drives it.
+* The x side of a break is the gate it drives and the y side the node that drives it. The copies
+* with the sampling-phase network hold the CMFB in its p1 state (ota_sample), the others in p2 (ota_hold).
 
 * OPEN LOOP
 * Inputs get their DC level from vcmi through 1 GH and the AC drive through 1 F, so the
@@ -15,7 +16,7 @@ vincm incm 0 {vcmi}
 voutcm vcmo 0 {vcmo}
 vaux1 iaux1 0 0.7
 vaux2 iaux2 0 0.7
-xdut inp inn outp outn cmsp cmsn vcmo ibias iaux1 iaux2 vdda vssa fc_ota
+xdut inp inn outp outn cmsp cmsn vcmo ibias iaux1 iaux2 vdda vssa ota_hold
 vsensep cmsp outp 0
 vsensen cmsn outn 0
 cloadp outp 0 600f
@@ -32,7 +33,7 @@ vdriven driven 0 dc 0 ac 0.5 180
 .subckt dm_load xp xn yp yn vcmo vssa
 vaux1 iaux1 0 0.7
 vaux2 iaux2 0 0.7
-xota xn xp outp outn outp outn vcmo ibias iaux1 iaux2 vdda vssa fc_ota
+xota xn xp outp outn outp outn vcmo ibias iaux1 iaux2 vdda vssa ota_hold
 vdd vdda 0 {vdd}
 iref vdda ibias {ibias}
 vshiftp yp outp {vcmi-vcmo}
@@ -54,7 +55,7 @@ iinjn_dm 0 yin dc 0 ac 0.5 180
 .subckt cm_load xp xn yp yn incm vcmo vssa
 vaux1 iaux1 0 0.7
 vaux2 iaux2 0 0.7
-xota incm incm yp yn xp xn vcmo ibias iaux1 iaux2 vdda vssa fc_ota
+xota incm incm yp yn xp xn vcmo ibias iaux1 iaux2 vdda vssa ota_hold
 vdd vdda 0 {vdd}
 iref vdda ibias {ibias}
 cloadp yp 0 600f
@@ -87,7 +88,7 @@ rnoden noden incm 1g
 .subckt cm_sample xp xn yp yn incm vcmo vssa
 vaux1 iaux1 0 0.7
 vaux2 iaux2 0 0.7
-xota nodep noden yp yn xp xn vcmo ibias iaux1 iaux2 vdda vssa fc_ota
+xota nodep noden yp yn xp xn vcmo ibias iaux1 iaux2 vdda vssa ota_sample
 vdd vdda 0 {vdd}
 iref vdda ibias {ibias}
 xnet yp yn nodep noden incm sampling
@@ -106,7 +107,7 @@ iinjn_cs 0 siyn dc 0 ac 1
 .subckt dm_sample xp xn yp yn incm vcmo vssa
 vaux1 iaux1 0 0.7
 vaux2 iaux2 0 0.7
-xota xp xn outp outn outp outn vcmo ibias iaux1 iaux2 vdda vssa fc_ota
+xota xp xn outp outn outp outn vcmo ibias iaux1 iaux2 vdda vssa ota_sample
 vdd vdda 0 {vdd}
 iref vdda ibias {ibias}
 xnet outp outn yp yn incm sampling
@@ -127,7 +128,7 @@ iinjn_p1 0 piyn dc 0 ac 0.5 180
 .subckt swing inp inn outp outn drivep driven incm vcmo vssa target=0.5
 vaux1 iaux1 0 0.7
 vaux2 iaux2 0 0.7
-xota inp inn outp outn outp outn vcmo ibias iaux1 iaux2 vdda vssa fc_ota
+xota inp inn outp outn outp outn vcmo ibias iaux1 iaux2 vdda vssa ota_hold
 vdd vdda 0 {vdd}
 iref vdda ibias {ibias}
 lhold outp apart 1g
@@ -139,6 +140,34 @@ cdriven driven inn 1
 .ends swing
 xswingup sup_p sup_n sup_outp sup_outn drivep driven incm vcmo vssa swing target={1.35-0.85}
 xswingdown sdn_p sdn_n sdn_outp sdn_outn drivep driven incm vcmo vssa swing target={0.85-1.35}
+
+* MAIN OTA WITH ITS CMFB NETWORK
+* The integrator holds the main OTA's switched-capacitor CMFB. Here each side has its Cc, one unit
+* of the integrator's array from the sense input to cmfb. Cf is refreshed to vcmo - cmref once a
+* 25 ns period, so on average it acts as a resistor of T/Cf (86.8 kOhm for the 288 fF unit at tt)
+* from a source at cmref plus the output common mode less vcmo. The resistor also gives cmfb its
+* operating point.
+
+* INTEGRATION PHASE
+.subckt ota_hold inp inn outp outn cmsp cmsn vcmo ibias iaux1 iaux2 vdda vssa
+xcore inp inn outp outn cmfb cmref ibias iaux1 iaux2 vdda vssa fc_ota
+xccp cmfb cmsp sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
+xccn cmfb cmsn sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
+bcmfb level 0 v = v(cmref) + (v(cmsp) + v(cmsn))/2 - v(vcmo)
+rcmfb level cmfb 86.8k
+.ends ota_hold
+
+* SAMPLING PHASE
+* Cf of each side is in parallel with Cc.
+.subckt ota_sample inp inn outp outn cmsp cmsn vcmo ibias iaux1 iaux2 vdda vssa
+xcore inp inn outp outn cmfb cmref ibias iaux1 iaux2 vdda vssa fc_ota
+xccp cmfb cmsp sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
+xccn cmfb cmsn sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
+xcfp cmfb cmsp sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
+xcfn cmfb cmsn sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
+bcmfb level 0 v = v(cmref) + (v(cmsp) + v(cmsn))/2 - v(vcmo)
+rcmfb level cmfb 86.8k
+.ends ota_sample
 
 .control
 op

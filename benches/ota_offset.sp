@@ -5,7 +5,7 @@ iref vdda ibias {ibias}
 voutcm vcmo 0 {vcmo}
 vaux1 iaux1 0 0.7
 vaux2 iaux2 0 0.7
-xdut inp inn outp outn cmsp cmsn vcmo ibias iaux1 iaux2 vdda vssa fc_ota
+xdut inp inn outp outn cmsp cmsn vcmo ibias iaux1 iaux2 vdda vssa ota_hold
 vsensep cmsp outp 0
 vsensen cmsn outn 0
 
@@ -14,6 +14,22 @@ vsensen cmsn outn 0
 * same shift as a VCVS from vcmo left gmin and source stepping stalled on one mismatch sample.
 vshiftn inn outp {vcmi-vcmo}
 vshiftp inp outn {vcmi-vcmo}
+
+* MAIN OTA WITH ITS CMFB NETWORK
+* The integrator holds the main OTA's switched-capacitor CMFB. Here each side has its Cc, one unit
+* of the integrator's array from the sense input to cmfb. Cf is refreshed to vcmo - cmref once a
+* 25 ns period, so on average it acts as a resistor of T/Cf (86.8 kOhm for the 288 fF unit at tt)
+* from a source at cmref plus the output common mode less vcmo. The resistor also gives cmfb its
+* operating point.
+
+* INTEGRATION PHASE
+.subckt ota_hold inp inn outp outn cmsp cmsn vcmo ibias iaux1 iaux2 vdda vssa
+xcore inp inn outp outn cmfb cmref ibias iaux1 iaux2 vdda vssa fc_ota
+xccp cmfb cmsp sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
+xccn cmfb cmsn sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
+bcmfb level 0 v = v(cmref) + (v(cmsp) + v(cmsn))/2 - v(vcmo)
+rcmfb level cmfb 86.8k
+.ends ota_hold
 
 .control
 op

@@ -10,7 +10,7 @@ bref refin ibias i = {ibias}*tanh(max(v(refin, ibias), 0)/0.05)
 bvcmo vcmo 0 v = min({vcmo}, v(vdda))
 baux1 iaux1 0 v = min(0.7, v(vdda))
 baux2 iaux2 0 v = min(0.7, v(vdda))
-xdut inp inn outp outn outp outn vcmo ibias iaux1 iaux2 vdda vssa fc_ota
+xdut inp inn outp outn outp outn vcmo ibias iaux1 iaux2 vdda vssa ota_hold
 vshiftn inn outp {vcmi-vcmo}
 vshiftp inp outn {vcmi-vcmo}
 cloadp outp 0 600f
@@ -19,6 +19,22 @@ cloadn outn 0 600f
 * startup_us is the last time at which the cell takes less than 98 % of the reference, or the output
 * common mode is more than 20 mV from vcmo. The operating point is not used, because on the
 * extracted netlist it can find the state in which the bias never starts.
+* MAIN OTA WITH ITS CMFB NETWORK
+* The integrator holds the main OTA's switched-capacitor CMFB. Here each side has its Cc, one unit
+* of the integrator's array from the sense input to cmfb. Cf is refreshed to vcmo - cmref once a
+* 25 ns period, so on average it acts as a resistor of T/Cf (86.8 kOhm for the 288 fF unit at tt)
+* from a source at cmref plus the output common mode less vcmo. The resistor also gives cmfb its
+* operating point.
+
+* INTEGRATION PHASE
+.subckt ota_hold inp inn outp outn cmsp cmsn vcmo ibias iaux1 iaux2 vdda vssa
+xcore inp inn outp outn cmfb cmref ibias iaux1 iaux2 vdda vssa fc_ota
+xccp cmfb cmsp sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
+xccn cmfb cmsn sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
+bcmfb level 0 v = v(cmref) + (v(cmsp) + v(cmsn))/2 - v(vcmo)
+rcmfb level cmfb 86.8k
+.ends ota_hold
+
 .control
 tran 2n 10u
 meas tran ibias_end_v find v(ibias) at=10u

@@ -9,7 +9,11 @@ from scipy.optimize import fsolve
 ROOT = Path(__file__).resolve().parents[1]
 TOY = ROOT / "tests" / "cases" / "fc_ota_toy.sp"
 STARTUP_TOY = ROOT / "tests" / "cases" / "fc_ota_startup_toy.sp"
+MIM = ROOT / "tests" / "cases" / "mim_standin.sp"
 CLOAD, CWIRE, CSAMPLE, CNODE, GNODE = 600e-15, 150e-15, 576e-15, 100e-15, 1e-9
+UNIT = 11.835                   # unit_w and unit_l in um
+CMIM = 2e-15 * UNIT * UNIT      # the stand-in's 2 fF/um2, in place of the kit's 288 fF
+RCMFB = 86.8e3                  # averaged Cf of the OTA benches' ota_hold and ota_sample
 SWING = 0.25     # each output's distance from vcmo with the outputs held at 0.85 and 1.35 V
 
 
@@ -23,9 +27,10 @@ def run_bench(folder, dut, bench="ota_ac", **values):
         values = {"cs_cint": 0.5, **values}
     params = " ".join(f"{name}={value}" for name, value in values.items())
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
-    # The values come after the stand-in, so that they replace its own defaults.
-    deck = "\n".join([title, ".param vdd=1.8", (ROOT / "benches" / "common.sp").read_text(), dut,
-                      f".param {params}" if params else "", body])
+    # The values come after the stand-in, so that they replace its own defaults. The MIM stand-in
+    # and the unit size take the place of the kit's model and the integrator's params file.
+    deck = "\n".join([title, ".param vdd=1.8", (ROOT / "benches" / "common.sp").read_text(), MIM.read_text(),
+                      f".param unit_w={UNIT} unit_l={UNIT}", dut, f".param {params}" if params else "", body])
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
@@ -61,28 +66,38 @@ def series(a, b):
     return a * b / (a + b)
 
 
-def loops(gm1, r1, c1, gm2, r2, gc, rb, cb, rz, gm3, cin, csense, rs, ioff=0, kp=0):
+def loops(gm1, r1, c1, gm2, r2, rb, cb, rz, gm3, cin, rs, ioff=0, kp=0):
     """Loop gains of the stand-in in each bench loop, by hand, as functions of frequency.
 
     Each is the gain around the closed loop with every gate on it in place, which for these
-    one-way stages is the open-circuit gain times Zx/(Zx + Zy) at any break.
+    one-way stages is the open-circuit gain times Zx/(Zx + Zy) at any break. In the common-mode
+    loops x is the sense input. cmfb follows both of them through their sense capacitors and
+    through RCMFB from the level source, so each sense capacitor carries only the part of x
+    that cmfb does not follow. In the differential loops cmfb stays still and every sense
+    capacitor loads its output to ground.
     """
     f = np.logspace(1, 10.5, 400001)
     s = 2j * np.pi * f
     stage1 = gm1 * r1 / (1 + s * r1 * c1)
-    zb = 1 / (1 / rb + 1 / (rz + 1 / (s * cb)))
-    cm_path = gc * zb * gm3
+    gate = 1 / rb + 1 / (rz + 1 / (s * cb))
     port = lambda admittance: 1 / ((1 + rs * admittance) / r2 + admittance)   # inner current to port voltage
+
+    def common_mode(sense, rest):
+        feed = 2 * s * sense + 1 / RCMFB
+        follow = feed / (feed + gate)
+        return gm3 * follow * port(rest + s * sense * (1 - follow))
+
     node = s * (CNODE + cin) + GNODE
-    sampling = s * (CWIRE + csense) + series(s * CSAMPLE, node)
+    network = s * CWIRE + series(s * CSAMPLE, node)
     divider = s * CSAMPLE / (s * CSAMPLE + node)
-    load = s * (CLOAD + csense)
+    load = s * (CLOAD + CMIM)
+    sampling = network + 2 * s * CMIM
     return f, {
         "open": stage1 * gm2 * port(load),
         "dm": stage1 * gm2 * port(load + s * cin),
         "dm_voltage_only": stage1 * gm2 * port(load) + s * cin / (load + 1 / (rs + r2)),
-        "cm_load": cm_path * port(load),
-        "cm_sample": cm_path * port(sampling),
+        "cm_load": common_mode(CMIM, s * CLOAD),
+        "cm_sample": common_mode(2 * CMIM, network),
         "p1": stage1 * gm2 * port(sampling) * divider,
     }
 
@@ -97,15 +112,15 @@ def expected(**values):
             "p1_phase_margin_deg": crossing(loop["p1"], f)[1]}
 
 
-def swing_gain_db(gm1, r1, gm2, r2, gc, rb, gm3, rs, kp, **_):
+def swing_gain_db(gm1, r1, gm2, r2, rb, gm3, rs, kp, **_):
     """DC gain with the ports held SWING above and below vcmo, then the other way round, by hand.
 
     The hold carries the differential current through each rs, so the inner nodes are found first
     from the DC equations. Each side's conductance is then taken at its level, and the CMFB's pull
     on both sides is solved with them, because unequal sides turn part of the differential
-    current into common mode.
+    current into common mode. At DC cmfb moves by rb/(rb + RCMFB) of the output common mode.
     """
-    k = gm3 * gc * rb
+    k = gm3 * rb / (rb + RCMFB)
     current = lambda d, kp: (d + kp / 2 * d * d) / r2
     gains = []
     for sign in (1, -1):
@@ -122,19 +137,19 @@ def swing_gain_db(gm1, r1, gm2, r2, gc, rb, gm3, rs, kp, **_):
     return gains
 
 
-# Every case loads the inputs and sense gates and puts a resistance in series with each output,
-# so that the closed loop crosses unity well away from the open-loop gain. The first two put the
-# lower common-mode margin in the sampling-phase network and in the bench load in turn (a zero
-# in the common-mode path helps the faster loop more). The third has gates so large that a loop
-# taken by voltage injection alone is wrong by several degrees.
-LOADED = dict(cin=120e-15, csense=10e-15, rs=150)
+# Every case loads the inputs and puts a resistance in series with each output, so that the
+# closed loop crosses unity well away from the open-loop gain. The first two put the lower
+# common-mode margin in the sampling-phase network and in the bench load in turn (a zero in the
+# common-mode path helps the faster loop more). The third has gates so large that a loop taken
+# by voltage injection alone is wrong by several degrees.
+LOADED = dict(cin=120e-15, rs=150)
 CASES = {
-    "sampling_lower": dict(gm1=1e-3, r1=100e3, c1=1e-12, gm2=1e-3, r2=4e3, gc=1e-3, rb=10e3, cb=0.05e-12, rz=1,
-                           gm3=2e-3, **LOADED),
-    "load_lower": dict(gm1=1e-3, r1=100e3, c1=1e-12, gm2=1e-3, r2=4e3, gc=1e-3, rb=10e3, cb=0.5e-12, rz=400,
-                       gm3=1e-3, **LOADED),
-    "large_gates": dict(gm1=1e-3, r1=100e3, c1=1e-12, gm2=1e-3, r2=4e3, gc=1e-3, rb=10e3, cb=0.05e-12, rz=1,
-                        gm3=2e-3, cin=400e-15, csense=10e-15, rs=150),
+    "sampling_lower": dict(gm1=1e-3, r1=100e3, c1=1e-12, gm2=1e-3, r2=4e3, rb=1e6, cb=2e-12, rz=1,
+                           gm3=5e-3, **LOADED),
+    "load_lower": dict(gm1=1e-3, r1=100e3, c1=1e-12, gm2=1e-3, r2=4e3, rb=1e6, cb=2e-12, rz=100,
+                       gm3=5e-3, **LOADED),
+    "large_gates": dict(gm1=1e-3, r1=100e3, c1=1e-12, gm2=1e-3, r2=4e3, rb=1e6, cb=2e-12, rz=1,
+                        gm3=5e-3, cin=400e-15, rs=150),
 }
 
 
@@ -186,7 +201,7 @@ def test_output_common_mode_error_by_hand(tmp_path, ioff, kp):
     """Both outputs sit d from vcmo, where the two sides and the CMFB take back 2 ioff between them:
     (kp/2 d^2 + 2 d)/r2 + 2 k d = 2 ioff."""
     values = dict(CASES["sampling_lower"], ioff=ioff, kp=kp)
-    k = values["gm3"] * values["gc"] * values["rb"]
+    k = values["gm3"] * values["rb"] / (values["rb"] + RCMFB)
     a, b, c = kp / 2 / values["r2"], 2 / values["r2"] + 2 * k, -2 * ioff
     d = (-b + np.sqrt(b * b - 4 * a * c)) / (2 * a)
     got, _ = run_bench(tmp_path, TOY.read_text(), **values)

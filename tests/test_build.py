@@ -21,9 +21,9 @@ def build(designs, out, capsys):
     return code, capsys.readouterr()
 
 
-def spoil(designs, section, key, value):
-    """Replace one key's value inside one [section] of the design file."""
-    path = designs / "fc_ota.toml"
+def spoil(designs, section, key, value, cell="fc_ota"):
+    """Replace one key's value inside one [section] of a cell's design file."""
+    path = designs / f"{cell}.toml"
     lines, inside, done = path.read_text().splitlines(), False, False
     for index, line in enumerate(lines):
         if line.startswith("["):
@@ -39,29 +39,39 @@ def test_clean_design_builds(designs, tmp_path, capsys):
     assert code == 0, output.err
     assert (tmp_path / "build/gds/fc_ota.gds").stat().st_size > 0
     spice = (tmp_path / "build/spice/fc_ota.spice").read_text()
-    assert ".subckt fc_ota inp inn outp outn cmsp cmsn vcmo ibias iaux1 iaux2 vdda vssa" in spice
+    assert ".subckt fc_ota inp inn outp outn cmfb cmref ibias iaux1 iaux2 vdda vssa" in spice
     assert not re.search(r"\bm\s*=", spice, re.I)
 
 
-@pytest.mark.parametrize("section, key, value, words", [
-    ("input_pair", "model", '"nokit_nfet_01v8"', ["input_pair.model", "nokit_nfet_01v8"]),
-    ("input_pair", "w", "-4.0", ["input_pair.w", "-4.0"]),
-    ("input_pair", "w", "0", ["input_pair.w", "0"]),
-    ("pmos_source", "l", "0.5003", ["pmos_source.l", "0.5003"]),
-    ("input_pair", "fingers", "6", ["input_pair.fingers", "6"]),
-    ("input_pair", "fingers", '"eight"', ["input_pair.fingers", "eight"]),
-    ("input_pair", "style", '"spiral"', ["input_pair.style", "spiral"]),
-    ("cmfb_pair", "w", "0.2", ["cmfb_pair.w", "0.2"]),
-    ("cmfb_load", "sense_model", '"nfet_01v8_lvt"', ["cmfb_load.sense_model", "channel"]),
-    ("cmfb_load", "sense_model", '"pfet_lvt"', ["cmfb_load.sense_model", "pfet_lvt"]),
+@pytest.mark.parametrize("cell, section, key, value, words", [
+    ("fc_ota", "input_pair", "model", '"nokit_nfet_01v8"', ["input_pair.model", "nokit_nfet_01v8"]),
+    ("fc_ota", "input_pair", "w", "-4.0", ["input_pair.w", "-4.0"]),
+    ("fc_ota", "input_pair", "w", "0", ["input_pair.w", "0"]),
+    ("fc_ota", "pmos_source", "l", "0.5003", ["pmos_source.l", "0.5003"]),
+    ("fc_ota", "input_pair", "fingers", "6", ["input_pair.fingers", "6"]),
+    ("fc_ota", "input_pair", "fingers", '"eight"', ["input_pair.fingers", "eight"]),
+    ("fc_ota", "input_pair", "style", '"spiral"', ["input_pair.style", "spiral"]),
+    ("fc_ota", "nmos_cascode", "fingers", "{output = 1, reference = 1, pmos_bias = 1, replica = 0}",
+     ["nmos_cascode.fingers.replica", "0"]),
+    ("fc_ota", "nmos_mirror", "fingers", "{sink = 2, tail = 8, reference = 1, pmos_bias = 1, cascode_bias = 1}",
+     ["nmos_mirror.fingers.replica", "missing"]),
+    ("fc_ota", "cmfb_load", "fingers", "0", ["cmfb_load.fingers", "0"]),
+    ("sc_integrator", "cmfb_switch_nmos", "w", '"wide"', ["cmfb_switch_nmos.w", "wide"]),
+    ("sc_integrator", "cmfb_switch_nmos", "w", "0.2", ["cmfb_switch_nmos.w", "0.2"]),
+    ("sc_integrator", "cmfb_switch_pmos", "model", '"pfet_lvt"', ["cmfb_switch_pmos.model", "pfet_lvt"]),
+    pytest.param("sc_integrator", "cmfb_switch_pmos", "model", '"nfet_01v8_lvt"', ["cmfb_switch_pmos.model", "channel"],
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss: transmission_gate stops an NMOS model on "
+                                         "a PMOS switch, but names the cell sc_integrator_s13p, not the file or key")),
+    ("sc_integrator", "capacitors", "sensing", "0", ["capacitors.sensing", "0"]),
+    ("sc_integrator", "switch_fingers", "cmfb_reset", "[1]", ["switch_fingers.cmfb_reset", "[1]"]),
 ])
-def test_bad_design_stops_with_one_line_and_writes_nothing(designs, tmp_path, capsys, section, key, value, words):
-    spoil(designs, section, key, value)
+def test_bad_design_stops_with_one_line_and_writes_nothing(designs, tmp_path, capsys, cell, section, key, value, words):
+    spoil(designs, section, key, value, cell)
     code, output = build(designs, tmp_path / "build", capsys)
     assert code != 0
     lines = output.err.strip().splitlines()
     assert len(lines) == 1
-    assert "fc_ota.toml" in lines[0] and all(word in lines[0] for word in words)
+    assert f"{cell}.toml" in lines[0] and all(word in lines[0] for word in words)
     assert not (tmp_path / "build").exists()
 
 
@@ -111,3 +121,18 @@ def test_benches_read_the_drawn_capacitor_ratio(designs, tmp_path, capsys, integ
     assert re.search(rf"^\.param cs_cint={ratio}$", params, re.M)
     spice = (tmp_path / "build/spice/sc_integrator.spice").read_text()
     assert len(re.findall(r"^XC\S+ sump outp ", spice, re.M)) == integrating
+
+
+@pytest.mark.parametrize("sensing, refresh", [(1, 1), (2, 1)])
+def test_benches_read_the_drawn_cmfb_capacitors(designs, tmp_path, capsys, sensing, refresh):
+    path = designs / "sc_integrator.toml"
+    text = re.sub(r"^sensing = 1\b", f"sensing = {sensing}", path.read_text(), flags=re.M)
+    path.write_text(re.sub(r"^refresh = 1\b", f"refresh = {refresh}", text, flags=re.M))
+    code, output = build(designs, tmp_path / "build", capsys)
+    assert code == 0, output.err
+    params = (tmp_path / "build/spice/sc_integrator.params.sp").read_text()
+    assert re.search(rf"^\.param unit_w=11\.835 unit_l=11\.835 cc_units={sensing} cf_units={refresh}$", params, re.M)
+    spice = (tmp_path / "build/spice/sc_integrator.spice").read_text()
+    for side in "pn":
+        assert len(re.findall(rf"^XC\S+ cmfb out{side} ", spice, re.M)) == sensing
+        assert len(re.findall(rf"^XC\S+ csf{side} cst{side} ", spice, re.M)) == refresh

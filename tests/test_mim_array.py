@@ -442,3 +442,37 @@ def test_mirrored_without_a_partner_fails(layout):
     partner = {key: value for key, value in PARTNER.items() if key != "outp"}
     with pytest.raises(SizeError, match="mirror gives no partner for outp"):
         mirrored_array(layout, "mim", UNIT, UNIT, HALF, DUMMY, partner, CELLS, drops=HALF_ORDER)
+
+
+# OPEN TOP
+TOPPED = [["ca_p", "cint_p"], ["ca_p", "cs_p"], ["ca_p", "cint_p"]]
+
+
+def rows_of(drawn):
+    """Units by row, lowest first."""
+    heights = sorted({device.y for device in drawn.devices})
+    return [[device for device in drawn.devices if device.y == y] for y in heights]
+
+
+@pytest.mark.parametrize("options", [{}, {"ring_top": False}], ids=["default", "open"])
+def test_ring_top_sets_the_dummy_row_above_the_core(layout, options):
+    ringed = options.get("ring_top", True)
+    drawn = mirrored(layout, cells=TOPPED, **options)
+    rows = rows_of(drawn)
+    assert len(rows) == len(TOPPED) + (2 if ringed else 1) == drawn.cell.property("rows")
+    assert all(device.dummy for device in rows[0])
+    if ringed:
+        assert all(device.dummy and (device.top, device.bottom) == DUMMY for device in rows[-1])
+    else:
+        assert sorted(device.name.rsplit("_", 1)[0] for device in rows[-1] if not device.dummy) == \
+            ["ca_n", "ca_p", "cint_n", "cint_p"]
+    highest = max(box.top for box in capm_boxes(drawn))
+    assert highest == pytest.approx(max(device.y for device in drawn.devices) + UNIT / 2, abs=tech.GRID)
+    assert sum(not device.dummy for device in drawn.devices) == 2 * sum(count for *_, count in HALF)
+    assert_units_reach_their_pads(drawn)
+
+
+@pytest.mark.parametrize("ring_top", ["false", None, 2])
+def test_garbled_ring_top_fails(layout, ring_top):
+    with pytest.raises(SizeError, match=re.escape(f"ring_top = {ring_top!r}")):
+        mirrored(layout, cells=TOPPED, ring_top=ring_top)

@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from motcap import cli, tech
-from motcap.blocks.sc_integrator import SWITCHES, bench_params, side_net
+from motcap.blocks.sc_integrator import PROBED, SWITCHES, bench_params, side_net
 from motcap.design import Design, DesignError
 from test_benches import run_bench
 
@@ -65,17 +65,21 @@ def test_capacitor_groups(built):
         assert count(f"csb{side}", f"csa{side}") == capacitors["sampling"] == 1
         assert count(f"sum{side}", f"out{side}") == capacitors["integrating"] == 2
         assert count(f"cao{side}", f"cai{side}") == capacitors["assist"]
-    assert count("vdda", "vssa") == len(units) - 2 * (3 + capacitors["assist"]) > 0
+        assert count("cmfb", f"out{side}") == capacitors["sensing"] == 1
+        assert count(f"csf{side}", f"cst{side}") == capacitors["refresh"] == 1
+    own = 3 + capacitors["assist"] + capacitors["sensing"] + capacitors["refresh"]
+    assert count("vdda", "vssa") == len(units) - 2 * own > 0
     assert {(w, l) for _, _, w, l in units} == {("11.835", "11.835")}
 
 
-def test_probed_summing_nodes_are_labelled_without_pins(built):
+def test_probed_nodes_are_labelled_without_pins(built):
     top, _ = built
     layout = top.cell.layout()
     texts = {shape.text.string: shape.text.trans.disp for shape in
              top.cell.shapes(layout.layer(*tech.LABEL[tech.MET2])).each() if shape.is_text()}
     pins = db.Region(top.cell.shapes(layout.layer(*tech.PIN[tech.MET2])))
-    for net in ("sump", "sumn"):
+    assert {"sump", "sumn", "cmfb", "cmref"} <= set(PROBED)
+    for net in PROBED:
         assert net in texts
         assert not pins.interacting(db.Region(db.Box(texts[net], texts[net]).enlarged(1))), net
     assert "outp" in texts and pins.interacting(db.Region(db.Box(texts["outp"], texts["outp"]).enlarged(1)))
@@ -83,7 +87,7 @@ def test_probed_summing_nodes_are_labelled_without_pins(built):
 
 def test_the_otas_are_subcircuits(built):
     _, text = built
-    assert re.search(r"^xota sumn sump outp outn outp outn vcmo ibias auxbiasp auxbiasn vdda vssa fc_ota$", text, re.M)
+    assert re.search(r"^xota sumn sump outp outn cmfb cmref ibias auxbiasp auxbiasn vdda vssa fc_ota$", text, re.M)
     assert re.search(r"^xauxp outp auxp auxp auxbiasp vdda vssa aux_ota$", text, re.M)
     assert re.search(r"^xauxn outn auxn auxn auxbiasn vdda vssa aux_ota$", text, re.M)
 
@@ -95,6 +99,18 @@ def test_garbled_switch_size_fails(tmp_path, value):
     path.write_text(re.sub(r"^sample = \[2, 3\]", f"sample = {value}", path.read_text(), flags=re.M))
     with pytest.raises(DesignError, match="switch_fingers.sample"):
         cli.build_cell("sc_integrator", tmp_path / "designs")
+
+
+@pytest.mark.parametrize("side", "pn")
+@pytest.mark.parametrize("number, low, high, phase, kind", SWITCHES)
+def test_cmfb_switches_take_their_own_size(built, side, number, low, high, phase, kind):
+    _, text = built
+    design = tomllib.loads((DESIGNS / "sc_integrator.toml").read_text())
+    table = "cmfb_switch" if kind.startswith("cmfb_") else "switch"
+    for half, channel in (("N", "nmos"), ("P", "pmos")):
+        sizes = set(re.findall(rf"^XM{number}{half}{side.upper()}_\d+ .* w=(\S+) l=(\S+) ", text, re.M))
+        size = design[f"{table}_{channel}"]
+        assert sizes == {(f"{size['w']:g}", f"{size['l']:g}")}, (number, half)
 
 
 # PLANTED CASES
@@ -130,16 +146,15 @@ def crossed(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def reference_at_vcmi(tmp_path_factory):
-    return patched_step(tmp_path_factory.mktemp("vcmi"), "ota_reference_at_vcmi.patch", "outp outn outp outn vcmi ibias")
+    return patched_step(tmp_path_factory.mktemp("vcmi"), "ota_reference_at_vcmi.patch", "XMS15NP_0 vcmi p2 cstp ")
 
 
-def test_ota_reference_at_vcmi_fails_the_window_guard(reference_at_vcmi):
-    # The guard row window_common_mode_guard in signoff/sc_integrator.toml holds 40 mV.
-    assert reference_at_vcmi["window_cm_error_mv"] > 40
+def test_ota_reference_at_vcmi_fails_the_window_row(reference_at_vcmi):
+    assert reference_at_vcmi["window_cm_error_mv"] > 20
 
 
 @pytest.mark.xfail(strict=False, reason="listed miss: with the PC outputs crossed the SCA path still carries the "
-                   "output, so at tt the landed design gives 17.18 % (8.75 % at 0.5 V) against 20.90 % with "
+                   "output, so at tt the landed design gives 9.16 % (5.00 % at 0.5 V) against 14.88 % with "
                    "both paths off")
 def test_crossed_precharge_is_worse_than_no_assistance(crossed):
     assert crossed["settling_error_pct"] > crossed["settling_error_off_pct"]
@@ -213,12 +228,27 @@ def test_benches_drive_every_port(deck):
 
 
 # PLACEMENT
+SIZES = {"rows": 5, "sampling": 1, "integrating": 2, "assist": 6, "sensing": 1, "refresh": 1}
+
+
 def test_placement_keeps_ca_off_the_island():
     from motcap.blocks.sc_integrator import placement
-    cells = placement({"rows": 5, "sampling": 1, "integrating": 2, "assist": 6})
+    cells = placement(SIZES)[:5]
     inner = [row[1] for row in cells]
     assert inner[:3] == ["cintp", "csp", "cintp"] and inner[3] is None and inner[4] == "cap"
     assert [row[0] for row in cells] == ["cap"] * 5
+
+
+@pytest.mark.parametrize("sensing, refresh, top", [
+    (1, 1, [["cfp", "ccp"]]),
+    (2, 1, [["ccp", "ccp"], [None, "cfp"]]),
+    (2, 2, [["ccp", "ccp"], ["cfp", "cfp"]]),
+])
+def test_placement_puts_the_cmfb_capacitors_on_top(sensing, refresh, top):
+    from motcap.blocks.sc_integrator import placement
+    cells = placement({**SIZES, "sensing": sensing, "refresh": refresh})
+    assert cells[5:] == top
+    assert not {"ccp", "cfp"} & {unit for row in cells[:5] for unit in row}
 
 
 @pytest.mark.parametrize("assist, rows", [(8, 5), (6, 3)])
@@ -226,11 +256,13 @@ def test_placement_that_does_not_fit_fails(assist, rows):
     from motcap.blocks.sc_integrator import placement
     from motcap.primitives.mosfet import SizeError
     with pytest.raises(SizeError, match="do not fit two columns"):
-        placement({"rows": rows, "sampling": 1, "integrating": 2, "assist": assist})
+        placement({**SIZES, "rows": rows, "assist": assist})
 
 
 def test_partner_nets():
     from motcap.blocks.sc_integrator import partner
-    assert [partner(net) for net in ("sump", "csbn", "inp", "auxbiasn", "xota_fp", "xota_s3", "xauxp_tail")] == \
-        ["sumn", "csbp", "inn", "auxbiasp", "xota_fn", "xota_s1", "xauxn_tail"]
-    assert [partner(net) for net in ("vcmo", "p1e", "xota_vbp", "vdda")] == ["vcmo", "p1e", "xota_vbp", "vdda"]
+    assert [partner(net) for net in ("sump", "csbn", "inp", "auxbiasn", "cstp", "csfn", "xota_fp", "xota_nn",
+                                     "xauxp_tail")] == \
+        ["sumn", "csbp", "inn", "auxbiasp", "cstn", "csfp", "xota_fn", "xota_np", "xauxn_tail"]
+    alone = ("vcmo", "p1e", "cmfb", "cmref", "xota_vbp", "xota_ct", "xota_ycd", "vdda")
+    assert [partner(net) for net in alone] == list(alone)

@@ -121,15 +121,19 @@ def test_a_row_without_a_bound_fails(tmp_path):
 
 
 # SEARCH SPACE
-def test_the_landed_design_is_a_point_of_the_space():
+KEYS = [parameter.key for parameter in sizing.read_space(SIZING).parameters]
+
+
+@pytest.mark.parametrize("key", KEYS)
+def test_the_landed_design_is_a_point_of_the_space(key):
     space = sizing.read_space(SIZING)
     values = sizing.current(space)
-    for parameter in space.parameters:
-        value = values[parameter.key]
-        steps = (value - parameter.low) / parameter.step
-        assert parameter.low <= value <= parameter.high, parameter.key
-        assert steps == pytest.approx(round(steps)), parameter.key
-        assert all(values[name] == value for name in parameter.also)
+    (parameter,) = [parameter for parameter in space.parameters if parameter.key == key]
+    value = values[key]
+    steps = (value - parameter.low) / parameter.step
+    assert parameter.low <= value <= parameter.high
+    assert steps == pytest.approx(round(steps))
+    assert all(values[name] == value for name in parameter.also)
 
 
 def test_every_parameter_names_a_value_of_a_design_file():
@@ -157,7 +161,9 @@ def test_an_unknown_key_fails(tmp_path):
 
 
 def test_a_size_off_the_grid_fails(tmp_path):
-    text = SIZING.read_text().replace("low = 2.5\nhigh = 4.0\nstep = 0.5", "low = 2.5\nhigh = 4.0\nstep = 0.0025", 1)
+    text, found = re.subn(r'(key = "fc_ota.input_pair.w"\nlow = \S+\nhigh = \S+\n)step = \S+', r"\1step = 0.0025",
+                          SIZING.read_text())
+    assert found == 1
     with pytest.raises(sizing.SizingError, match="drawing grid"):
         sizing.read_space(space_copy(tmp_path, text))
 
@@ -280,7 +286,7 @@ def test_apply_writes_the_best_feasible_trial(tmp_path):
                                                    user_attrs={"feasible": feasible}))
     chosen, changes = sizing.apply(space, storage, "s", path.parent)
     assert chosen["area"] == 25500.0
-    assert changes["fc_ota.input_pair.w"] == (3.0, 3.5)
+    assert changes["fc_ota.input_pair.w"] == (4.5, 3.5)
     data = tomllib.loads((path.parent / "fc_ota.toml").read_text())
     assert data["input_pair"]["w"] == 3.5 and data["pmos_source"]["w"] == 6.5 and data["cmfb_load"]["w"] == 6.5
 
@@ -311,7 +317,7 @@ def test_trial_area_is_the_built_cell_box(tmp_path):
     layout, top, _ = cli.build_cell("sc_integrator", ROOT / "designs")   # the layout must outlive its cell
     box = top.cell.dbbox()
     assert area == pytest.approx(box.width() * box.height(), abs=0.01)
-    assert area == pytest.approx(120.05 * 226.61, abs=1)     # the applied design's box, printed by motcap build
+    assert area == pytest.approx(127.80 * 232.50, abs=1)     # the landed design's box, printed by motcap build
 
 
 def test_a_design_that_does_not_draw_is_infeasible_without_runs(tmp_path):

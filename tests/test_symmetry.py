@@ -87,9 +87,11 @@ def test_cross_coupling_without_its_mirror_fails(tmp_path, check):
 
 def test_integrator_pairs():
     pairs = symmetry.integrator_pairs({"sump", "xauxp_vm", "xauxn_vm", "xota_fp"})
-    assert {("sump", "sumn"), ("auxbiasp", "auxbiasn"), ("xauxp_vm", "xauxn_vm")} <= set(pairs)
-    assert {pair for pair in pairs if pair[0].startswith("xota_")} == {
-        ("xota_fp", "xota_fn"), ("xota_np", "xota_nn"), ("xota_s1", "xota_s3"), ("xota_s2", "xota_s4")}
+    assert {("sump", "sumn"), ("auxbiasp", "auxbiasn"), ("xauxp_vm", "xauxn_vm"), ("cstp", "cstn"),
+            ("csfp", "csfn")} <= set(pairs)
+    assert {pair for pair in pairs if pair[0].startswith("xota_")} == {("xota_fp", "xota_fn"), ("xota_np", "xota_nn")}
+    # cmfb and cmref serve both sides, and the replica's ct is one net
+    assert not {net for pair in pairs for net in pair} & {"cmfb", "cmref", "xota_ct", "xota_cmref"}
 
 
 # NETLISTS THAT FAIL

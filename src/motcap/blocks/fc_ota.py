@@ -1,4 +1,4 @@
-"""Folded-cascode main OTA with an NMOS input pair and a differential difference CMFB."""
+"""Folded-cascode main OTA with an NMOS input pair, controlled by a switched-capacitor CMFB outside it."""
 
 from motcap import netlist, route
 from motcap.primitives.cascode_mirror import cascode_mirror
@@ -7,27 +7,24 @@ from motcap.primitives.mosfet import Finger, chain, mosfet
 
 NAME = "fc_ota"
 # The outn half of every symmetric row is the mirror image of the outp half.
-MIRROR = {"fp": "fn", "np": "nn", "outp": "outn", "s1": "s3", "s2": "s4", "iaux1": "iaux2",
-          "MCT1": "MCT3", "MCT2": "MCT4", "MNS1": "MNS2", "MNK1": "MNK2", "MPK1": "MPK2", "MPA1": "MPA2",
+MIRROR = {"fp": "fn", "np": "nn", "outp": "outn", "iaux1": "iaux2", "MCT1": "MCT2", "MCK1": "MCK2", "MNS1": "MNS2", "MNK1": "MNK2", "MPK1": "MPK2", "MPA1": "MPA2",
           "MP1": "MP2", "MPC1": "MPC2"}
-PORTS = ["inp", "inn", "outp", "outn", "cmsp", "cmsn", "vcmo", "ibias", "iaux1", "iaux2", "vdda", "vssa"]
+PORTS = ["inp", "inn", "outp", "outn", "cmfb", "cmref", "ibias", "iaux1", "iaux2", "vdda", "vssa"]
 
 
 def read(design):
     """Every size of the design file, checked, as plain values."""
     sizes = {}
     for group in ("input_pair", "nmos_mirror", "nmos_cascode", "nmos_cascode_bias", "pmos_source",
-                  "pmos_cascode", "pmos_cascode_bias", "cmfb_pair", "cmfb_degeneration", "cmfb_load", "startup"):
+                  "pmos_cascode", "pmos_cascode_bias", "cmfb_load", "startup"):
         sizes[group] = design.group(group)
-    sizes["cmfb_sense_load"] = design.flavour("cmfb_load", "sense_model")
     style = design.table("input_pair.style")
     if style not in STYLES:
         design.fail("input_pair.style", style, f"not one of {', '.join(STYLES)}")
     sizes["input_fingers"] = design.count("input_pair.fingers", 4 if style == "common_centroid" else 2)
     sizes["input_style"] = style
-    sizes["cmfb_pair_fingers"] = design.count("cmfb_pair.fingers", 2)
-    for group, keys in (("nmos_mirror", ("sink", "tail", "reference", "pmos_bias", "cascode_bias", "cmfb_tail")),
-                        ("nmos_cascode", ("output", "reference", "pmos_bias")),
+    for group, keys in (("nmos_mirror", ("sink", "tail", "reference", "pmos_bias", "cascode_bias", "replica")),
+                        ("nmos_cascode", ("output", "reference", "pmos_bias", "replica")),
                         ("pmos_source", ("fixed", "controlled", "aux", "reference", "cascode_bias")),
                         ("pmos_cascode", ("output", "reference", "cmfb"))):
         for key in keys:
@@ -69,44 +66,30 @@ def rows(layout, design, name=NAME):
     model, w, l = size["nmos_mirror"]
     nmos_main = cascode_mirror(
         layout, f"{name}_nmos_main", model, w, l, "ibias", "vssa", "vssa",
-        [("MCT1", "s1", fingers("nmos_mirror.cmfb_tail")), ("MCT2", "s2", fingers("nmos_mirror.cmfb_tail")),
-         ("MNS1", "np", fingers("nmos_mirror.sink")), ("MTAIL", "tail", fingers("tail_fingers") // 2)],
+        [("MCT1", "ct", fingers("nmos_mirror.replica")), ("MNS1", "np", fingers("nmos_mirror.sink")), ("MTAIL", "tail", fingers("tail_fingers") // 2)],
         cascode={"model": cascode_model, "w": cascode_w, "l": cascode_l, "gate": "vbnc",
-                 "branches": [("MNK1", "np", "outp", fingers("nmos_cascode.output"))]},
+                 "branches": [("MCK1", "ct", "cmref", fingers("nmos_cascode.replica")),
+                              ("MNK1", "np", "outp", fingers("nmos_cascode.output"))]},
         mirror=MIRROR)
 
-    # INPUT PAIR AND CMFB PAIRS
+    # INPUT PAIR
     model, w, l = size["input_pair"]
     pair = diff_pair(layout, f"{name}_input_pair", model, w, l, size["input_fingers"], "inp", "inn", "fn", "fp",
                      "tail", "vssa", style=size["input_style"], devices=("MIN1", "MIN2"))
-    model, w, l = size["cmfb_pair"]
-    sense_p = diff_pair(layout, f"{name}_cmfb_p", model, w, l, size["cmfb_pair_fingers"], "cmsp", "vcmo", "cmx",
-                        "vcmfb", ("s1", "s2"), "vssa", style="interdigitated", devices=("MC1", "MC2"))
-    sense_n = diff_pair(layout, f"{name}_cmfb_n", model, w, l, size["cmfb_pair_fingers"], "vcmo", "cmsn", "vcmfb",
-                        "cmx", ("s4", "s3"), "vssa", style="interdigitated", devices=("MC4", "MC3"))
-
-    # The vdda-gated resistor loses conductance on the side whose sources sit high, and the one gated
-    # by the sensed output makes up part of it. With the outputs 0.5 V apart the pairs keep 69 % of
-    # their transconductance at ff and -40 C, and all of it when hot.
-    model, w, l = size["cmfb_degeneration"]
-    degeneration_p = chain(layout, f"{name}_cmfb_degeneration_p", model, w, l,
-                           [Finger("MCR1_0", "vdda", "s2", "s1"), Finger("MCS1_0", "cmsp", "s1", "s2")], "vssa")
-    degeneration_n = chain(layout, f"{name}_cmfb_degeneration_n", model, w, l,
-                           [Finger("MCS2_0", "cmsn", "s4", "s3"), Finger("MCR2_0", "vdda", "s3", "s4")], "vssa")
 
     # PMOS CASCODES
     model, w, l = size["pmos_cascode"]
     pmos_cascode = chain(layout, f"{name}_pmos_cascode", model, w, l,
                          [Finger(f"{name}_pmos_cascode_dummy_0", "vdda", "fp", "fp")]
                          + [Finger(f"MPK1_{index}", "vbpc", "fp", "outp") for index in range(fingers("pmos_cascode.output"))]
-                         + [Finger(f"MCDK_{index}", "vbpc", "ycd", "vcmfb")
+                         + [Finger(f"MCDK_{index}", "vbpc", "ycd", "cmref")
                             for index in range(fingers("cmfb_cascode_fingers") // 2)],
                          "vdda", mirror=MIRROR)
 
     # PMOS SOURCES
     model, w, l = size["pmos_source"]
     units = [("MPA1", "vbp", "iaux1", "pmos_source.aux"), ("MP1", "vbp", "fp", "pmos_source.fixed"),
-             ("MPC1", "vcmfb", "fp", "pmos_source.controlled")]
+             ("MPC1", "cmfb", "fp", "pmos_source.controlled")]
     source_fingers = [Finger(f"{name}_pmos_main_dummy_0", "vdda", "vdda", "vdda")]
     for device, gate, drain, key in units:
         source_fingers += [Finger(f"{device}_{index}", gate, "vdda", drain) for index in range(fingers(key))]
@@ -126,20 +109,16 @@ def rows(layout, design, name=NAME):
     count = fingers("cmfb_load.fingers")
     loads = chain(layout, f"{name}_cmfb_load", model, w, l,
                   [Finger(f"{name}_cmfb_load_dummy0", "vdda", "vdda", "vdda")]
-                  + [Finger(f"MCD_{index}", "vcmfb", "vdda", "ycd") for index in range(count)]
+                  + [Finger(f"MCD_{index}", "cmref", "vdda", "ycd") for index in range(count)]
                   + [Finger(f"{name}_cmfb_load_dummy1", "vdda", "vdda", "vdda")], "vdda")
-    sense_loads = chain(layout, f"{name}_cmfb_sense_load", size["cmfb_sense_load"], w, l,
-                        [Finger(f"{name}_cmfb_sense_load_dummy0", "vdda", "vdda", "vdda")]
-                        + [Finger(f"MCX_{index}", "cmx", "vdda", "cmx") for index in range(count)]
-                        + [Finger(f"{name}_cmfb_sense_load_dummy1", "vdda", "vdda", "vdda")], "vdda")
 
     placed = [
         route.Row("nmos_bias", "ptap", "vssa", route.side_by_side(nmos_bias, nmos_diode, startup)),
         route.Row("nmos_main", "ptap", "vssa", route.side_by_side(nmos_main)),
-        route.Row("input", "ptap", "vssa", route.side_by_side(degeneration_p, sense_p, pair, sense_n, degeneration_n)),
+        route.Row("input", "ptap", "vssa", route.side_by_side(pair)),
         route.Row("pmos_cascode", "ntap", "vdda", route.side_by_side(pmos_cascode)),
         route.Row("pmos_main", "ntap", "vdda", route.side_by_side(pmos_main)),
-        route.Row("pmos_bias", "ntap", "vdda", route.side_by_side(pmos_bias, pmos_diode, loads, sense_loads)),
+        route.Row("pmos_bias", "ntap", "vdda", route.side_by_side(pmos_bias, pmos_diode, loads)),
     ]
     return placed
 

@@ -207,7 +207,7 @@ def mim_array(layout, name, w, l, groups, dummy, rows=None, space=SPACE, buses="
     return _draw(layout, name, w, l, groups, dummy, core, core_rows, core_cols, pitch, buses, order)
 
 
-def mirrored_array(layout, name, w, l, groups, dummy, mirror, cells, space=SPACE, drops=None, stack=None):
+def mirrored_array(layout, name, w, l, groups, dummy, mirror, cells, space=SPACE, drops=None, stack=None, ring_top=True):
     """Two halves in mirror image about a vertical axis, each with its buses below it.
 
     groups are the left half's, placed as cells gives them: a list of rows, lowest first, each a list
@@ -216,9 +216,12 @@ def mirrored_array(layout, name, w, l, groups, dummy, mirror, cells, space=SPACE
     dummy buses of both halves meet on the axis. drops lists every bus net left to right: the left
     half's plates with the dummy top net, then the right half's with the dummy bottom net. stack gives
     the left half's top nets and bottom nets, dummies included, in the order of their buses from the
-    array outward (default: the groups' order, then the dummy).
+    array outward (default: the groups' order, then the dummy). ring_top=False leaves out the dummy
+    row above the core, for a top row of groups whose matching does not matter.
     """
     groups = check_inputs(name, w, l, groups, dummy)
+    if not isinstance(ring_top, bool):
+        raise SizeError(f"{name}: ring_top = {ring_top!r} is not True or False")
     missing = [key for group in groups for key in (group.name, group.top, group.bottom) if key not in mirror]
     if missing:
         raise SizeError(f"{name}: mirror gives no partner for {', '.join(missing)}")
@@ -265,8 +268,10 @@ def mirrored_array(layout, name, w, l, groups, dummy, mirror, cells, space=SPACE
     # HALVES
     pitch = round(TRACK + space, 3)
     rows, columns = len(cells), len(cells[0])
-    (left_half, axis) = _draw(layout, f"{name}_left", w, l, groups, dummy, core, rows, columns, pitch, "below", left_order, half=True, stack=stack)
-    (right_half, _) = _draw(layout, f"{name}_right", w, l, right, dummy, core, rows, columns, pitch, "below", right_order, half=True, stack=flipped)
+    (left_half, axis) = _draw(layout, f"{name}_left", w, l, groups, dummy, core, rows, columns, pitch, "below", left_order,
+                              half=True, stack=stack, ring_top=ring_top)
+    (right_half, _) = _draw(layout, f"{name}_right", w, l, right, dummy, core, rows, columns, pitch, "below", right_order,
+                            half=True, stack=flipped, ring_top=ring_top)
     cell = layout.create_cell(name)
     flip = db.DTrans(db.DTrans.M90, db.DVector(2 * axis, 0))
     cell.insert(db.DCellInstArray(left_half.cell.cell_index(), db.DTrans()))
@@ -276,12 +281,13 @@ def mirrored_array(layout, name, w, l, groups, dummy, mirror, cells, space=SPACE
     terminals = left_half.terminals + [replace(terminal, drawn=mirrored(terminal.drawn), reach=mirrored(terminal.reach))
                                        for terminal in right_half.terminals]
     devices = left_half.devices + [replace(device, x=round(2 * axis - device.x, 4)) for device in right_half.devices]
-    cell.set_property("rows", rows + 2)
+    cell.set_property("rows", rows + (2 if ring_top else 1))
     cell.set_property("columns", 2 * (columns + 1))
     return Drawn(cell, terminals, devices)
 
 
-def _draw(layout, name, w, l, groups, dummy, core, core_rows, core_cols, pitch, buses, order, half=False, stack=None):
+def _draw(layout, name, w, l, groups, dummy, core, core_rows, core_cols, pitch, buses, order, half=False, stack=None,
+          ring_top=True):
     """The array with core cells assigned as core gives them. half: no dummy column on the right, and
     the buses run to an axis a space past the last channel, the dummy buses onto it, for a mirror image.
     stack: the top nets and the bottom nets in the order of their buses from the array outward."""
@@ -291,7 +297,7 @@ def _draw(layout, name, w, l, groups, dummy, core, core_rows, core_cols, pitch, 
         top_nets, bottom_nets = list(stack[0]), list(stack[1])
     full = Channel(core_rows + 1, pitch)
     row_pitch = _row_pitch(l)
-    all_rows, all_cols = core_rows + 2, core_cols + (1 if half else 2)
+    all_rows, all_cols = core_rows + (2 if ring_top else 1), core_cols + (1 if half else 2)
     # With every bus below, the two dummy columns need one track of each plate, so their channels are
     # narrow; the core keeps its pitch, and so its centroid.
     ends = ((0,) if half else (0, all_cols - 1)) if buses == "below" else ()

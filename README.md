@@ -72,12 +72,12 @@ summary line. The command exits with 1 on any failing group, and on a file that 
 cannot be read or holds no transistor. With tests/faults/no_guard_ring.patch applied, which leaves
 out the n-tap ring of the main OTA's PMOS bias row, `make rings` printed:
 
-    build/gds/fc_ota.gds: fc_ota: PMOS group: no ring, 23 gates at x -10.12 to 10.91, y 87.86 to 103.83 um
-    build/gds/fc_ota.gds: fc_ota: FAIL, 126 gates in 6 groups, 1 failing
+    build/gds/fc_ota.gds: fc_ota: PMOS group: no ring, 17 gates at x -6.95 to 7.80, y 84.36 to 98.83 um
+    build/gds/fc_ota.gds: fc_ota: FAIL, 110 gates in 6 groups, 1 failing
 
 LVS does not see this fault. The row's n-well still joins the well of the row below, whose ring ties
 it to vdda, and `signoff run signoff/sc_integrator.toml --only lvs` on the patched build reported
-126 devices and 12 ports matching.
+110 devices and 11 ports matching.
 
 ## Layout
 

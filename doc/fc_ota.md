@@ -1,21 +1,25 @@
 # Main OTA (fc_ota)
 
-The main OTA is a single-stage fully differential folded cascode with an NMOS input pair and a
-continuous-time common-mode feedback loop. It is drawn by `motcap build` from designs/fc_ota.toml, and
-its schematic netlist is written from the same file, one instance a finger, with the drawn junctions.
+The main OTA is a single-stage fully differential folded cascode with an NMOS input pair. Its
+common-mode feedback is switched-capacitor: the capacitors and switches are clocked by the
+integrator's phases and are drawn in sc_integrator, and the OTA holds the replica branch that sets
+cmref and the PMOS sources that cmfb controls. It is drawn by `motcap build` from designs/fc_ota.toml,
+and its schematic netlist is written from the same file, one instance a finger, with the drawn
+junctions.
 
 ## Topology
 
-We chose an NMOS input pair. Its drains fold into PMOS current sources at about 1.56 to 1.63 V, so the
-pair has more than 0.9 V of drain headroom at every corner, and an NMOS pair gives the 615 uS that the
-integrator needs from far less gate area than a PMOS one. The price is the input common mode. At ss
-and -40 C the pair needs about 0.81 V of VGS, so vcmi is 1.2 V, which leaves the tail 0.21 V above
-its saturation voltage there. vcmi is set by the integrator's bottom-plate switches and is given once
-in benches/common.sp, with vcmo (1.1 V) and the 20 uA reference, for every bench.
+We chose an NMOS input pair. Its drains fold into PMOS current sources at about 1.57 to 1.62 V, so the
+pair has more than 0.9 V of drain headroom at every corner, and an NMOS pair gives the transconductance
+that the integrator needs from far less gate area than a PMOS one. The price is the input common
+mode. At ss and -40 C the pair needs about 0.81 V of VGS, so vcmi is 1.2 V, which leaves the tail
+0.23 V above its saturation voltage there. vcmi is set by the integrator's bottom-plate switches and
+is given once in benches/common.sp, with vcmo (1.1 V) and the 20 uA reference, for every bench.
 
-- Input pair MIN1 and MIN2 on the tail MTAIL. MIN1 (gate inp) drains into the fold node of outn.
+- Input pair MIN1 and MIN2 on the tail MTAIL (160 uA). MIN1 (gate inp) drains into the fold node of
+  outn.
 - Each fold node is fed by a fixed PMOS source (MP1, MP2 on vbp, 40 uA) and a controlled one (MPC1,
-  MPC2 on vcmfb, 60 uA), so the CMFB sets 60 % of the current in each side.
+  MPC2 on cmfb, 80 uA), so the CMFB sets two thirds of the current in each side.
 - PMOS cascodes MPK1 and MPK2 (gate vbpc), NMOS cascodes MNK1 and MNK2 (gate vbnc), NMOS sinks MNS1
   and MNS2 on the reference gate.
 - The 20 uA reference flows into ibias, a low-voltage cascode reference (MB1 under MB1K) whose gate
@@ -29,44 +33,40 @@ in benches/common.sp, with vcmo (1.1 V) and the 20 uA reference, for every bench
   reference flows. At the operating point its gate sits 0.3 V or more below vbnc and it is off.
 
 The output stack is split for the swing. At 1.35 V the PMOS source and cascode share 0.45 V, so the
-sources run at 10 uA a finger of 8/0.5 um with 47 to 80 mV of margin, and six cascode fingers take
-40 uA at under 7 uA a finger. The short vbpc diode (2/0.5 um) puts the fold nodes high enough that
-MPK1 keeps 51 mV at 1.35 V at ss and 125 C. At 0.85 V the NMOS side has far more room.
+sources run at 10 uA a finger with 44 to 59 mV of margin, and six cascode fingers take 40 uA at under
+7 uA a finger. The short vbpc diode (2/0.5 um) puts the fold nodes high enough that MPK1 keeps 52 mV
+at 1.35 V at ss and 125 C. At 0.85 V the NMOS side has far more room.
 
 ### Common-mode feedback
 
-The CMFB is a differential difference amplifier whose two pairs stay linear with the outputs
-0.25 V either side of vcmo. A plain pair steers fully well before that, and the common-mode loop then
-loses its gain. When cold, the common mode wandered by 85 to 110 mV with the outputs held apart. When
-hot, the loop kept enough gain to make the differential gain follow the weaker output.
+The loop is the customary switched-capacitor CMFB of an SC integrator. It senses the outputs
+linearly, draws no static current from them, and its accuracy is set by a capacitor ratio and the
+loop's gain rather than by sense pairs.
 
-- MC1 (gate cmsp) and MC3 (gate cmsn) drain into cmx, and MC2 and MC4 (gate vcmo) into vcmfb.
-  They are nfet_01v8_lvt, because a sense gate at 0.85 V leaves a standard device's source too little
-  room for its tail at ss and -40 C.
-- Each sense device sits on its own 20 uA tail (MCT1 to MCT4), and the two sources of each pair are
-  joined by two triode devices in parallel. MCR1 and MCR2 are gated by vdda, and MCS1 and MCS2 by
-  the sensed output of their pair. The vdda-gated device loses conductance as its sources rise with
-  a high output, and the output-gated one makes up part of it. With the sense inputs 0.5 V apart
-  the CMFB keeps 69 % of its transconductance at ff and -40 C, 76 % at tt and sf and -40 C, and
-  all of it at ss and 125 C.
-- The vcmo-side currents flow in the PMOS diode MCD, cascoded by MCDK on vbpc so that MCD sits at the
-  same drain voltage as the controlled sources that mirror it. MPC1 and MPC2 have 1.5 times its
-  width. When the output common mode rises, MCD carries less current, vcmfb rises, and MPC1 and MPC2
-  give less.
-- MCX, a pfet_01v8_lvt diode, loads the sense side, so that the sense drains stay above 1 V with a
-  sense gate at 1.35 V.
+- In the integrator, Cc (one array unit a side) joins each output to cmfb, the gate node of MPC1 and
+  MPC2, and holds the output common mode against cmfb. Cf (one unit a side) is charged to vcmo - cmref
+  in p2 and put across Cc in p1, so over a few periods Cc takes the same voltage and the outputs settle
+  where cmfb equals the gate voltage that the controlled sources need.
+- cmref is that gate voltage. MCT1 and MCT2 each sink 20 uA, one finger of the NMOS mirror, through
+  the cascodes MCK1 and MCK2 into MCD, a PMOS diode of four source fingers that MCDK on vbpc holds at
+  the drain voltage of the controlled sources. MCD then carries 10 uA a finger, as MP and MPC do, so
+  cmfb equals cmref when the fold nodes take exactly the tail and sink currents.
+- MCK1 and MCK2 hold MCT1 and MCT2 at the drain voltage of the sinks. Without them the replica sank
+  its current at 0.8 V against the sinks' 0.25 V, and in the step bench on the schematic at ss and
+  125 C cmfb sat 4.4 to 5.3 mV from cmref with the outputs apart.
+- During rst, S17 ties cmfb to cmref while S6 holds the outputs at vcmo, so Cc starts each run at
+  vcmo - cmref.
 
-Wire resistance sets the accuracy that the CMFB needs. In the first layout the sinks sat 6.5 mV above
-their reference and the supply current fell by 14 uA, and the controlled sources then had to make up a
-few uA. The CMFB now sets 60 % of each side's current, against 20 % in the first design, and the
-supply routing has more stubs and columns (see Layout).
+Mismatch of the replica branch, of the sinks and of the tail reaches the output common mode through
+the controlled sources alone, because there is no sense pair. Over 30 extracted samples at tt
+(ota_offset) its sigma is 2.8 mV, against 12.9 mV with the earlier differential difference CMFB.
 
 | Port | Meaning |
 |---|---|
 | inp, inn | inputs, common mode vcmi |
 | outp, outn | outputs |
-| cmsp, cmsn | CMFB sense inputs, tied to outp and outn in use |
-| vcmo | output common-mode reference, 1.1 V |
+| cmfb | gate of the controlled PMOS sources, driven by the integrator's CMFB capacitors |
+| cmref | replica gate voltage, the CMFB's reference |
 | ibias | 20 uA reference current, flowing in |
 | iaux1, iaux2 | bias currents for the auxiliary OTAs, flowing out into their diodes |
 | vdda, vssa | supply and ground |
@@ -74,37 +74,34 @@ supply routing has more stubs and columns (see Layout).
 ## Devices
 
 Every device of one table of the design file shares one finger size, so that mirror ratios are set
-by finger counts (20 uA a finger in the NMOS mirror, 10 uA a finger in the PMOS sources). Currents are
-from the operating point at ss and -40 C (run below).
+by finger counts (20 uA a finger in the NMOS mirror, 10 uA a finger in the PMOS sources). The finger
+widths of the PMOS sources, PMOS cascodes and NMOS output cascodes are from the sizing loop
+(doc/sizing.md), and the input pair's width was raised from 3 to 4.5 um with the tail for the
+unity-gain frequency, which Cc's load on each output had cut to 114 MHz at tt and 125 C on the schematic. Currents
+are from the operating point at ss and -40 C (run below).
 
 | Device | Type | Finger W/L (um) | Fingers | Current (uA) |
 |---|---|---|---|---|
-| MIN1, MIN2 | nfet_01v8 | 3/0.35 | 4 each | 60.4 |
-| MTAIL | nfet_01v8 | 6/1 | 6 | 121 |
-| MP1, MP2 | pfet_01v8 | 8/0.5 | 4 each | 39.9 |
-| MPC1, MPC2 | pfet_01v8 | 8/0.5 | 6 each | 60.2 |
-| MPK1, MPK2 | pfet_01v8 | 6/0.5 | 6 each | 39.7 |
-| MNK1, MNK2 | nfet_01v8 | 6/0.5 | 1 each | 39.7 |
-| MNS1, MNS2 | nfet_01v8 | 6/1 | 2 each | 39.7 |
-| MB1, MB1K | nfet_01v8 | 6/1, 6/0.5 | 1, 1 | 20.0 |
-| MB2, MB2K | nfet_01v8 | 6/1, 6/0.5 | 1, 1 | 20.0 |
-| MB3 | nfet_01v8 | 6/1 | 1 | 20.2 |
+| MIN1, MIN2 | nfet_01v8 | 4.5/0.35 | 4 each | 80.9 |
+| MTAIL | nfet_01v8 | 6/1 | 8 | 162 |
+| MP1, MP2 | pfet_01v8 | 7/0.5 | 4 each | 39.9 |
+| MPC1, MPC2 | pfet_01v8 | 7/0.5 | 8 each | 80.6 |
+| MPK1, MPK2 | pfet_01v8 | 5.5/0.5 | 6 each | 39.6 |
+| MNK1, MNK2 | nfet_01v8 | 5/0.5 | 1 each | 39.6 |
+| MNS1, MNS2 | nfet_01v8 | 6/1 | 2 each | 39.6 |
+| MB1, MB1K | nfet_01v8 | 6/1, 5/0.5 | 1, 1 | 20.0 |
+| MB2, MB2K | nfet_01v8 | 6/1, 5/0.5 | 1, 1 | 20.0 |
+| MB3 | nfet_01v8 | 6/1 | 1 | 20.3 |
 | MBD | nfet_01v8 | 1/3 | 1 | 10.9 |
-| MPB1, MPB1K | pfet_01v8 | 8/0.5, 6/0.5 | 2, 3 | 20.0 |
-| MPB3 | pfet_01v8 | 8/0.5 | 1 | 10.9 |
-| MPBD | pfet_01v8 | 2/0.5 | 1 | 20.2 |
-| MPA1, MPA2 | pfet_01v8 | 8/0.5 | 1 each | 11.4 |
-| MC1 to MC4 | nfet_01v8_lvt | 8/0.5 | 2 each | 20.1 to 20.6 |
-| MCT1 to MCT4 | nfet_01v8 | 6/1 | 1 each | 20.4 |
-| MCR1, MCR2, MCS1, MCS2 | nfet_01v8_lvt | 0.42/1 | 1 each | triode |
-| MCD | pfet_01v8 | 8/0.5 | 4 | 40.2 |
-| MCDK | pfet_01v8 | 6/0.5 | 6 | 40.2 |
-| MCX | pfet_01v8_lvt | 8/0.5 | 4 | 41.3 |
+| MPB1, MPB1K | pfet_01v8 | 7/0.5, 5.5/0.5 | 2, 3 | 20.0 |
+| MPB3 | pfet_01v8 | 7/0.5 | 1 | 10.9 |
+| MPBD | pfet_01v8 | 2/0.5 | 1 | 20.3 |
+| MPA1, MPA2 | pfet_01v8 | 7/0.5 | 1 each | 11.4 |
+| MCT1, MCT2 | nfet_01v8 | 6/1 | 1 each | 20.0 |
+| MCK1, MCK2 | nfet_01v8 | 5/0.5 | 1 each | 20.0 |
+| MCD | pfet_01v8 | 7/0.5 | 4 | 40.0 |
+| MCDK | pfet_01v8 | 5.5/0.5 | 6 | 40.0 |
 | MST | nfet_01v8 | 0.42/1 | 1 | off |
-
-The figures of this note are of these hand sizes. The sizing loop has since set the finger widths
-of MP, MPC, MPA, MPB1, MPB3, MCD and MCX to 7 um, of MPK, MPB1K and MCDK to 5.5 um, and of MNK,
-MB1K and MB2K to 5 um. The signoff run of that design is in doc/sizing.md.
 
 The input pair is a two-row common-centroid quad (A B over B A), with a dummy finger at each end of
 each row. Every other differential pair of devices is drawn as the mirror image of its partner about
@@ -114,42 +111,41 @@ the cell's axis.
 
 The margins below are VDS minus VDSAT of one finger, from the schematic, because device parameters
 cannot be read in the renumbered extracted netlist. They were made by
-`signoff sim signoff/sc_integrator.toml ota_op --schematic --corner ss,ff --at temp=-40,125`.
-The balanced columns hold the outputs at vcmo by level-shifted unity feedback. The apart columns hold
-outp at 1.35 V and outn at 0.85 V as ota_ac does.
+`signoff sim signoff/sc_integrator.toml ota_op --schematic --corner ss --at temp=-40` and the same at
+ff and 125 C. The balanced columns hold the outputs at vcmo by level-shifted unity feedback. The apart
+columns hold outp at 1.35 V and outn at 0.85 V as ota_ac does.
 
 | Node | ss, -40 C (V) | ff, 125 C (V) |
 |---|---|---|
-| tail | 0.332 | 0.431 |
-| fp, fn | 1.618 | 1.570 |
-| np, nn | 0.257 | 0.338 |
-| vbp | 0.578 | 0.884 |
-| vbpc | 0.370 | 0.616 |
-| vbnc | 1.123 | 1.125 |
-| vcmfb | 0.578 | 0.884 |
-| cmx | 1.055 | 1.487 |
-| ibias | 0.786 | 0.692 |
+| tail | 0.349 | 0.448 |
+| fp, fn | 1.621 | 1.575 |
+| np, nn | 0.242 | 0.322 |
+| vbp | 0.569 | 0.872 |
+| vbpc | 0.369 | 0.615 |
+| vbnc | 1.124 | 1.126 |
+| cmref | 0.569 | 0.872 |
+| cmfb | 0.568 | 0.871 |
+| ibias | 0.787 | 0.692 |
 
 | Device | Balanced, ss -40 C (mV) | Balanced, ff 125 C (mV) | Apart, ss -40 C (mV) | Apart, ff 125 C (mV) |
 |---|---|---|---|---|
-| MPK1 (outp) | 404 | 318 | 154 | 70 |
-| MP1, MPC1 (outp) | 58, 58 | 69, 69 | 56, 55 | 65, 65 |
-| MNK2 (outn) | 726 | 574 | 477 | 325 |
-| MNS2 (outn) | 134 | 148 | 132 | 145 |
-| MTAIL | 209 | 241 | | |
-| MB1, MB1K | 169, 405 | 195, 159 | | |
-| MB2, MB2K | 167, 198 | 197, 351 | | |
-| MB3 | 247 | 426 | | |
-| MPB1, MPB1K | 61, 920 | 70, 532 | | |
-| MC1, MC2 | 573, 96 | 838, 236 | 364, 73 | 627, 220 |
-| MC3, MC4 | | | 764, 105 | 1038, 245 |
-| MCT1, MCT2 | 296, 293 | 358, 353 | | |
-| MCD, MCDK, MCX | 60, 920, 638 | 70, 532, 96 | | |
+| MPK1 (outp) | 399 | 317 | 150 | 68 |
+| MP1, MPC1 (outp) | 47, 46 | 55, 55 | 45, 44 | 52, 51 |
+| MNK2 (outn) | 733 | 575 | 484 | 325 |
+| MNS2 (outn) | 119 | 132 | 117 | 129 |
+| MTAIL | 226 | 258 | | |
+| MB1, MB1K | 158, 410 | 183, 160 | | |
+| MB2, MB2K | 156, 193 | 186, 339 | | |
+| MB3 | 246 | 425 | | |
+| MPB1, MPB1K | 50, 928 | 57, 544 | | |
+| MCT1, MCK1 | 156, 193 | 186, 339 | | |
+| MCD, MCDK | 50, 928 | 57, 544 | | |
 
-At ss and 125 C, MPK1 keeps 51 mV at 1.35 V, the least margin of the output stacks. The PMOS sources
-are the tightest devices, at 47 to 80 mV, because they give their headroom to the cascodes, and the
-vcmo-side sense devices MC2 and MC4 come next when cold (52 to 105 mV at -40 C). At ss and 125 C each
-input finger gives 181.9 uS, so the pair gives 727 uS against the 615 uS that the budget asks for. The supply current is 373 to 378 uA with the reference.
+MCT1 and MCK1 sit exactly where MB2 and MB2K do, and MCD and MCDK where MPB1 and MPB1K do, because
+each pair carries the same current a finger at the same cascode gate. cmfb sits within 0.6 mV of
+cmref in both runs. At ss and 125 C MPK1 keeps 52 mV at 1.35 V, the least margin of the output
+stacks, and each input finger gives 253.5 uS, so each input device gives 1014 uS. The supply current
+is 373 to 375 uA with the reference.
 
 ## Testbench
 
@@ -165,6 +161,16 @@ each swing sign).
 | p1_phase_margin_deg | differential loop in the sampling-phase network (150 fF of wiring, Cint of 576 fF to a floating input node with 100 fF), broken at the input gates |
 | output_cm_error_mv | the unity-gain copy at its operating point |
 | swing_gain_db | open-loop gain at 10 Hz with outp - outn held at 0.5 V and then -0.5 V by a source in series with 1 GH, the lower of the two |
+
+The OTA's benches run no clock. Each copy of the cell sits in a wrapper that stands for the
+integrator's CMFB in its time average: Cc as one cap_mim_m3_1 unit from each sense input (cmsp, cmsn)
+to cmfb, and Cf's refresh as 86.8 kOhm (T/Cf for the 25 ns period and the 288 fF unit) from a source
+at cmref plus the sensed common mode less vcmo. ota_hold is the p2 state, with Cc alone. ota_sample
+is the p1 state, with Cf across Cc, and serves the copies with the sampling-phase network. The
+resistor also gives cmfb its operating point. ota_offset, ota_op and ota_startup use ota_hold. The
+wrapper's source and resistor are parts of the benches, never of a cell. The step bench on the
+integrator runs the clocked CMFB itself, and its output common mode (window_output_common_mode)
+is the check that the two agree in the integrator.
 
 Every loop is broken at one point in each path and measured twice, with a series voltage source and
 with a shunt current source, and the loop gain is (Tv Ti - 1)/(Tv + Ti + 2). The open-loop crossing
@@ -182,9 +188,10 @@ operating point found the state in which the bias never starts. ota_offset print
 mode of each mismatch sample beside the offset, for the stretch row output_common_mode_sigma.
 
 tests/test_benches.py runs the deck on a behavioural stand-in (tests/cases/fc_ota_toy.sp) with
-input and sense capacitance and a series output resistance. Its loop gains are worked out in numpy,
-and the closed-loop crossing lies 8 to 21 % below the open-loop one. One case has gates so large that
-voltage injection alone would be 9 deg out. The swing gain and the common-mode error are compared
+input capacitance, a series output resistance and a cmfb port that moves its output current with
+cmfb - cmref, and a stand-in for the MIM unit (tests/cases/mim_standin.sp). Its loop gains are
+worked out in numpy, and in every case the closed-loop crossing lies more than 5 % from the open-loop
+one. One case has gates so large that voltage injection alone would be more than 5 deg out. The swing gain and the common-mode error are compared
 with hand values on a stand-in whose outp side conducts more or less with level. ota_startup runs on a
 stand-in whose bias and outputs start at set times, either one the later, and whose bias in one case
 never starts.
@@ -235,13 +242,13 @@ change of the CMFB, which is still open in the design review table.
 
 ## Layout
 
-The cell is 40.3 by 108.8 um (4384 um2). Six rows are stacked from the bottom: the NMOS bias mirror
-with MST,
-the NMOS sinks, tails and cascodes, the input pair between the two CMFB pairs and their degeneration
-devices, the PMOS cascodes with MCDK, the PMOS sources, and the PMOS bias with the CMFB loads. Each row
+The cell is 26.34 by 103.78 um (2734 um2). Six rows are stacked from the bottom: the NMOS bias
+mirror with MST, the NMOS sinks, tails and cascodes with MCT and MCK at the ends, the input pair, the
+PMOS cascodes with MCDK, the PMOS sources, and the PMOS bias with MCD between two dummies. Each row
 sits in its own guard ring, which is its only body tie, and the n-wells of neighbouring PMOS rows are
 merged. Every terminal rises on met3 to a met2 track in the channel above its row, and nets that span
-rows join through met3 columns.
+rows join through met3 columns. The CMFB capacitors and their switches are not in this cell; they
+are drawn in sc_integrator.
 
 A supply bus rises at a stub every fourth free slot along its length, and each supply gets a column
 at both ends of its stubs as well as in the middle. With one stub and one column, the NMOS sinks sat

@@ -92,10 +92,13 @@ right half lie to the left of its units, so every unit faces its partner with al
   away from another. The integrator puts its dummy bus between CA's and the summing island's.
 - The drops are the left half's plates with the dummy top net, then the right half's with the dummy
   bottom net. They are the only part of the two halves that is not mirrored.
+- `ring_top = False` leaves out the dummy row above the core. The integrator uses it for its top row
+  of CMFB capacitors, whose ratio to the other groups does not matter, and saves a unit's height.
 
-In the integrator each half is five rows of two columns. The column beside the axis holds Cint, Cs
-and Cint from the bottom, then a dummy, then one CA unit, and the outer column holds five CA units.
-Cs and Cint share a centroid in that column. The groups of one side no longer share the array's
+In the integrator each half is five rows of two columns under one row of CMFB capacitors. The column
+beside the axis holds Cint, Cs and Cint from the bottom, then two CA units, and the outer column
+holds five CA units. Cs and Cint share a centroid in that column. The top row holds Cc beside the
+axis and Cf outside it. The groups of one side no longer share the array's
 centroid with the other side's, so a gradient across the array shifts the two sides' ratios apart
 while each side keeps its own.
 

@@ -2,10 +2,10 @@
 
 The integrator is the fully differential, stray-insensitive SC integrator of the reference paper
 (Zhao, Mak, Law and Martins, Sections II and IV), with its switched-current-assisting (SCA) and
-pre-charge (PC) paths. fc_ota is the main OTA, with its common-mode sense ports tied to the outputs.
-Each side has its own aux_ota as a unity-gain buffer of that side's output, biased from fc_ota's
-iaux1 or iaux2. Cs is one 288 fF MIM unit and Cint two, so Cs/Cint is 0.5 as in the paper's Section III.
-CA is six units.
+pre-charge (PC) paths. fc_ota is the main OTA, and the integrator holds its switched-capacitor
+common-mode feedback (doc/fc_ota.md). Each side has its own aux_ota as a unity-gain buffer of that
+side's output, biased from fc_ota's iaux1 or iaux2. Cs is one 288 fF MIM unit and Cint two, so
+Cs/Cint is 0.5 as in the paper's Section III. CA is seven units, and the CMFB's Cc and Cf one each.
 
 ## Operation
 
@@ -23,7 +23,11 @@ CA is six units.
   output plate is on the output. It delivers most of the charge that Cint needs, so the summing node
   hardly moves, and the main OTA corrects the rest.
 - rst ties both summing nodes to vcmi and both outputs to vcmo, because neither phase gives the
-  summing nodes a DC path. Benches assert it through the operating point and the first p1.
+  summing nodes a DC path, and ties cmfb to cmref, which starts Cc at vcmo - cmref. Benches assert
+  it through the operating point and the first p1.
+- CMFB: Cc joins each output to cmfb at all times. In p2 each Cf is charged to vcmo - cmref, and in
+  p1 it is put across its side's Cc, so the main OTA's output common mode settles at vcmo within
+  a few periods and is then held by Cc through p2.
 - p2sca and p2pc held low disable both paths. The step bench uses this mode for the assist ratio.
 
 Cs steps to vcmo rather than vcmi. The input comes from a stage whose common mode is vcmo, so the
@@ -40,20 +44,25 @@ a standard NMOS switch, which is for nodes below 0.6 V. The switches have no end
 extracted wiring capacitance added as capacitors to vssa and run outside the repository, leaving them
 out took the error from 3.41 to 2.58 %.
 
-| Switch | Nodes (p side) | Phase | NMOS / PMOS W (um) | Capacitor | Node voltage (V) | Purpose |
+| Switch | Nodes (p side) | Phase | NMOS / PMOS W, drawn (um) | Capacitor | Node voltage (V) | Purpose |
 |---|---|---|---|---|---|---|
-| S1 | inp, csap | p1 | 8 / 24 | Cs | 0.85 to 1.35 | samples the input |
-| S2 | csap, vcmo | p2 | 8 / 24 | Cs | 0.85 to 1.35 | steps Cs to vcmo |
-| S3 | csbp, vcmi | p1e | 8 / 24 | Cs | 1.2 | holds Cs's summing plate, opens first |
-| S4 | csbp, sump | p2 | 8 / 24 | Cs | about 1.15 to 1.25 | joins Cs to the summing node |
-| S5 | sump, vcmi | rst | 4 / 8 | Cint | 1.2 | reset |
-| S6 | outp, vcmo | rst | 4 / 8 | Cint | 0.85 to 1.35 | reset |
-| S7 | auxp, caop | p1 | 20 / 48 | CA | 0.85 to 1.35 | copies the output onto CA |
-| S8 | inn, caip | p1 | 20 / 48 | CA | 0.85 to 1.35 | samples the opposite input onto CA |
-| S9 | caop, outp | p2sca | 112 / 128 | CA | 0.85 to 1.35 | CA pushes the output |
-| S10 | caip, vcmo | p2sca | 120 / 96 | CA | 0.85 to 1.35 | steps CA to vcmo |
-| S11 | auxp, loadp | p2pc | 24 / 48 | load | 0.85 to 1.35 | pre-charges the load |
-| S12 | outp, loadp | p2 | 24 / 48 | load | 0.85 to 1.35 | joins the load to the output |
+| S1 | inp, csap | p1 | 8 / 19.5 | Cs | 0.85 to 1.35 | samples the input |
+| S2 | csap, vcmo | p2 | 8 / 19.5 | Cs | 0.85 to 1.35 | steps Cs to vcmo |
+| S3 | csbp, vcmi | p1e | 8 / 19.5 | Cs | 1.2 | holds Cs's summing plate, opens first |
+| S4 | csbp, sump | p2 | 8 / 19.5 | Cs | about 1.15 to 1.25 | joins Cs to the summing node |
+| S5 | sump, vcmi | rst | 4 / 6.5 | Cint | 1.2 | reset |
+| S6 | outp, vcmo | rst | 12 / 19.5 | Cint | 0.85 to 1.35 | reset |
+| S7 | auxp, caop | p1 | 20 / 39 | CA | 0.85 to 1.35 | copies the output onto CA |
+| S8 | inn, caip | p1 | 20 / 39 | CA | 0.85 to 1.35 | samples the opposite input onto CA |
+| S9 | caop, outp | p2sca | 112 / 130 | CA | 0.85 to 1.35 | CA pushes the output |
+| S10 | caip, vcmo | p2sca | 120 / 78 | CA | 0.85 to 1.35 | steps CA to vcmo |
+| S11 | auxp, loadp | p2pc | 24 / 39 | load | 0.85 to 1.35 | pre-charges the load |
+| S12 | outp, loadp | p2 | 24 / 39 | load | 0.85 to 1.35 | joins the load to the output |
+| S13 | outp, cstp | p1 | 0.42 / 1.5 | Cf | 0.85 to 1.35 | puts Cf across Cc |
+| S14 | csfp, cmfb | p1 | 0.42 / 1.5 | Cf | 0.56 to 0.87 | puts Cf across Cc |
+| S15 | cstp, vcmo | p2 | 0.42 / 1.5 | Cf | 1.1 | refreshes Cf |
+| S16 | csfp, cmref | p2 | 0.42 / 1.5 | Cf | 0.56 to 0.87 | refreshes Cf |
+| S17 | cmfb, cmref | rst | 0.42 / 1.5 | Cc | 0.56 to 0.87 | starts Cc |
 
 The n side mirrors the p side. The estimates below were made for the first sizes, at ss and -40 C,
 with the capacitor at the high-capacitance corner (a unit of 325.2 fF, doc/mim_array.md) and the
@@ -70,7 +79,15 @@ doc/switches.md. They are estimates, not a committed bench; switch_ron measures 
 The redesign made four switch classes smaller or different, and their figures were not estimated
 again. The benches measure what they give.
 
-- S5 and S6 have one finger of each device. Each of the first six-finger reset switches kicked the
+- S13 to S17 have one finger of each device, 0.42/0.15 um and 1.5/0.35 um, from their own size tables
+  (cmfb_switch_nmos and cmfb_switch_pmos). Channel charge that S14 and S17 leave on cmfb when they
+  open moves the output common mode by that charge over 2 Cc, until Cf takes it away. cmfb sits
+  near cmref, 0.56 V at ss and -40 C, where the PMOS half is nearly off and the NMOS half carries
+  the charge, so the NMOS half is the least width.
+- S6 has three fingers of each device (class output_reset). While rst holds the outputs, cmfb is at
+  cmref and the main OTA's common-mode current error flows in S6, whose on-resistance then sets the
+  outputs a few mV off vcmo, and that offset is on Cc when rst falls. One finger left 4.2 to 5.4 mV.
+- S5 has one finger of each device, as S6 had before the CMFB. Each of the first six-finger reset switches kicked the
   summing nodes' common mode by about 150 mV when rst fell, and the main OTA turned part of that
   into a differential offset of about 4 mV in the first step. One finger has about six times the
   first estimate's 235 ohm, which is about 1 ns with Cint, against the 11.9 ns that rst is held.
@@ -78,9 +95,10 @@ again. The benches measure what they give.
   not the switch, limits the copy onto CA in p1, and a smaller switch puts less charge on CA when it
   opens.
 - S9 and S10 have more NMOS and less PMOS than before. Their PMOS halves dominated the channel charge
-  at these node voltages, so the output common mode rose when p2sca fell. S9 keeps 16 PMOS fingers,
+  at these node voltages, so the output common mode rose when p2sca fell. S9 has 20 PMOS fingers,
   because part of the differential step at the end of p2sca is its charge, which rises with the
-  output's level (see the attempts below).
+  output's level (see the attempts below). With the CMFB's Cc on each output it went from 16 to 20
+  (attempt 6 of Switched-capacitor CMFB).
 
 ## Layout
 
@@ -102,8 +120,13 @@ so that each p net and its n partner see the same extracted capacitance.
   Before this, sump ran beside inp for about 20 um, and the 8.9 fF between them moved the output by
   the input's step whenever the input changed in p1.
 - The MIM array is the top row (`mirrored_array`, doc/mim_array.md), without a ring. Its dummy bus
-  lies between CA's bus and the summing island's, and in each half a dummy unit lies between CA and
-  Cint in the column beside the axis.
+  lies between CA's bus and the summing island's. With seven CA units the column beside the axis has
+  no room left for the dummy unit that sat between CA and Cint. Cc and Cf sit in a row of their own
+  above the core.
+- S13 to S17 sit in the main OTA's input row (NMOS halves) and PMOS cascode row. With S15 and S16
+  in the NMOS main row, Cf's plate csfp ran beside p2 for about 29 um in the channel above that row.
+  Its 4.9 fF to p2 against 0.9 fF to p2b pumped about 6.6 fC a side onto cmfb every period, which
+  held the output common mode 23 mV above vcmo at ss and 125 C (attempt 2 below).
 
 The n-tap rings have a contact every 8 um instead of at the least pitch, because each contact is a
 node of the n-well's resistance network and the extracted cell held 27349 resistors on vdda at the
@@ -116,14 +139,15 @@ least pitch and 2217 at 4 um, against 1266 at 8 um. At 8 um integrator_step at f
 and each coupling side by side (`motcap check symmetry`). A pair fails when its two sides differ by
 more than both 2 fF and 10 % of the larger.
 
-On the committed layout (`signoff extract signoff/sc_integrator.toml sc_integrator`, then
-`motcap check symmetry` on its netlist) every pair's total is within 7.6 fF and 3.4 % of its
-partner's: sump 104.14 against sumn 105.67 fF, csbp 72.76 against 72.70 fF, outp 236.23 against
-228.73 fF, caop 226.45 against 218.84 fF. Cs's summing plates match in every coupling. The report
-still fails 6 of 16 pairs on 19 couplings, all of them to nets that have no partner and are routed
-as before: the main OTA's bias nets, vcmo, vcmi and the supplies. The largest are outp to the PMOS
-cascode bias (21.59 against 1.48 fF), caop to the PMOS bias (12.72 against 0 fF) and outp to vcmo
-(4.83 against 15.72 fF). The summing nodes fail only on vcmo (0.21 against 3.03 fF) and the supplies.
+On the layout of this release (`signoff extract signoff/sc_integrator.toml sc_integrator`, then
+`motcap check symmetry` on its netlist, outside CI) every pair's total is within 6.4 fF and 4.6 % of
+its partner's: sump 108.62 against sumn 109.28 fF, csbp 72.39 against 72.37 fF, outp 274.55 against
+268.20 fF, caop 244.54 against 240.82 fF, csfp 85.04 against csfn 84.64 fF. Cs's summing plates
+match in every coupling. The report fails 7 of 16 pairs on 21 couplings, all of them to nets that
+have no partner and are routed as before: the main OTA's bias nets, vcmo, vcmi, the supplies, and
+now cmfb and cmref. The largest are outp to the PMOS cascode bias (23.17 against 1.39 fF), caop to
+the PMOS bias (11.89 against 0 fF), outp to vcmo (7.75 against 18.42 fF) and caop to cmfb (9.44
+against 15.36 fF). The summing nodes fail only on the input of the other side (0.05 against 2.50 fF).
 
 ## Benches
 
@@ -261,46 +285,40 @@ What took the time off, every row, point, sample and fault kept:
 
 ## Figures
 
-The figures below are from `make signoff` of this release's tree (the sign-off run of Run time,
-pinned to two cores, on a copy of the working tree before its commit), on the extracted netlist with
-one ngspice thread a run. settling_error_pct is the larger of the two sizes' columns.
+The figures below are from `signoff run signoff/sc_integrator.toml` of this release's tree, on a copy
+of the working tree before its commit and outside CI, on the extracted netlist with one ngspice thread
+a run. settling_error_pct is the larger of the two sizes' columns.
 
 | Corner | Temp (C) | settling, 0.5 V (%) | settling, 0.25 V (%) | settling_error_off_pct | assist_ratio | gain_error_pct | window_cm_error_mv | current_ua | offset_per_step_mv | first_shift_mv | summing_drift_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 0.59 | 1.10 | 29.56 | 27.72 | 1.17 | 18.0 | 619.3 | 0.30 | 0.86 | 4.45 |
-| tt | 27 | 0.47 | 0.71 | 35.76 | 47.52 | 1.12 | 22.3 | 620.1 | 0.20 | 0.84 | 3.97 |
-| tt | 125 | 0.25 | 0.90 | 44.51 | 277.1 | 1.11 | 33.6 | 624.5 | 0.16 | 0.87 | 2.99 |
-| ss | -40 | 0.53 | 0.83 | 31.38 | 18.17 | 0.98 | 19.3 | 615.5 | 0.14 | 0.75 | 2.66 |
-| ss | 27 | 0.43 | 0.60 | 37.94 | 28.48 | 0.98 | 22.9 | 617.0 | 0.15 | 0.80 | 2.80 |
-| ss | 125 | 0.38 | 1.70 | 47.00 | 71.77 | 0.93 | 36.8 | 622.0 | 0.05 | 0.81 | 2.29 |
-| ff | -40 | 0.59 | 1.12 | 28.39 | 12.50 | 1.36 | 17.9 | 623.7 | 0.32 | 0.94 | 5.67 |
-| ff | 27 | 0.58 | 0.72 | 34.20 | 15.63 | 1.39 | 21.9 | 623.5 | 0.33 | 0.95 | 4.73 |
-| ff | 125 | 0.47 | 1.08 | 42.57 | 27.30 | 1.30 | 31.9 | 626.9 | 0.17 | 0.94 | 4.80 |
+| tt | -40 | 0.60 | 1.01 | 27.85 | 45.21 | 1.64 | 13.23 | 615.1 | -0.26 | 0.48 | 3.74 |
+| tt | 27 | 0.53 | 0.70 | 28.30 | 57.29 | 1.67 | 11.02 | 615.0 | -0.31 | 0.52 | 4.10 |
+| tt | 125 | 0.12 | 0.60 | 34.54 | 1162.3 | 1.67 | 8.40 | 616.1 | -0.37 | 0.61 | 4.17 |
+| ss | -40 | 0.62 | 0.94 | 34.49 | 13.53 | 1.51 | 13.88 | 609.9 | -0.26 | 0.33 | 3.63 |
+| ss | 27 | 0.64 | 0.92 | 34.75 | 18.79 | 1.55 | 12.16 | 610.7 | -0.30 | 0.40 | 3.23 |
+| ss | 125 | 0.74 | 1.97 | 37.43 | 29.74 | 1.53 | 8.57 | 612.2 | -0.36 | 0.48 | 3.56 |
+| ff | -40 | 0.67 | 1.32 | 21.44 | 26.36 | 1.85 | 12.42 | 620.2 | -0.33 | 0.61 | 4.87 |
+| ff | 27 | 0.61 | 1.13 | 24.57 | 37.99 | 1.88 | 9.57 | 619.5 | -0.35 | 0.72 | 5.22 |
+| ff | 125 | 0.28 | 0.26 | 32.83 | 103.5 | 1.86 | 10.20 | 619.9 | -0.38 | 0.78 | 3.21 |
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| settling_error | at most 1 % | 1.70 % | ss, 125 C | 0.5 V steps met at every point (0.59 % at worst); 0.25 V steps miss at four points; pending |
-| integrator_gain_error | at most 2 % | 1.39 % | ff, 27 C | met at every point |
-| window_output_common_mode | at most 20 mV | 36.8 mV | ss, 125 C | met at -40 C only (17.9 to 19.3 mV); pending |
-| window_common_mode_guard (own) | at most 40 mV | 36.8 mV | ss, 125 C | met |
-| summing_node_drift | at most 20 mV | 5.67 mV | ff, -40 C | met |
-| assist_ratio | at least 3 | 12.50 | ff, -40 C | met |
-| supply_current | at most 650 uA | 626.9 uA | ff, 125 C | met |
-| area | at most 30000 um2 | 27204 um2 | | met |
+| settling_error | at most 1 % | 1.97 % | ss, 125 C | 0.5 V steps met at every point (0.74 % at worst); 0.25 V steps miss at four points; pending |
+| integrator_gain_error | at most 2 % | 1.88 % | ff, 27 C | met at every point |
+| window_output_common_mode | at most 20 mV | 13.88 mV | ss, -40 C | met at every point |
+| output_common_mode_mismatch | at most 15 mV | 9.07 mV | tt, 30 samples | met |
+| summing_node_drift | at most 20 mV | 5.22 mV | ff, 27 C | met |
+| assist_ratio | at least 3 | 13.53 | ss, -40 C | met |
+| supply_current | at most 650 uA | 620.3 uA | ff, -40 C | met |
+| area | at most 30000 um2 | 29713 um2 | | met |
 | aux_loop_gain | at least 20 | 22.41 | ff, 125 C | met |
-| input_capacitance (stretch) | measured | 2337.7 fF at tt, -40 C | | 2187.4 to 2494.9 fF |
+| input_capacitance (stretch) | measured | 2601.5 fF at tt, -40 C | | 2430.0 to 2731.9 fF |
 
-Against the landed design's run of doc/sizing.md, with the earlier bench, the 0.5 V steps read the
-same within 0.1 points; the rows that changed are settling_error, which now counts the 0.25 V steps,
-and integrator_gain_error, which reads 1.39 % against 1.22 %, its worst now a step after a step with
-the paths off (period 5 of run 1); over the other steps with the paths on it is 0.64 % at worst at
-ff. The input capacitance reads 2187 to 2495 fF against the earlier bench's 2054 to 2260 fF; at
-both of its edges now one input falls and the other rises, and we have not probed the difference.
-
-A run of integrator_step alone with the bench as committed, whose first period also reads the value
-at t0 + 10 ns (design review, case 55), gave the same worst figures within 0.03 points and 0.02 mV
-(`signoff sim signoff/sc_integrator.toml integrator_step -j 6`, outside CI): settling 1.677 % and
-gain 1.392 %. The two runs' extractions differ in their names only (Bench accuracy).
+Against the previous release the window common mode went from 17.9 to 36.8 mV to 8.4 to 13.9 mV and
+the mismatch row from 40.7 to 9.07 mV. The settling error of the 0.25 V steps went from 1.70 to
+1.97 % at ss and 125 C, and the gain error's worst from 1.39 to 1.88 % (ff, 27 C), in both releases a
+step after a step with the paths off (period 3 of run 1 here). The input capacitance reads 237 to
+243 fF more at the two ends of its range, and we have not probed why. The attempts that led here are in Switched-capacitor CMFB.
 
 ## Redesign
 
@@ -483,6 +501,9 @@ take the next period as lost; the bench keeps those steps in the row as before.
 
 ### Offset
 
+The figures of this section are of the previous release. Switched-capacitor CMFB below gives them
+again for this one.
+
 Run 1's ten inputs sum to zero, so the differential output at its end over ten is the offset a step
 (offset_per_step_mv). The first steps of the two runs, +0.5 and -0.5 V after rst, give the shift of
 the first step (first_shift_mv), half the difference of their gain errors times the output step.
@@ -523,9 +544,11 @@ specification bounds these shifts. A reset that stores the main OTA's offset on 
 with the offset on Cs (correlated double sampling), would remove most of both; they are design work
 for the mismatch issue that follows.
 
-### Window common mode
+### Window common mode with the continuous-time CMFB
 
-window_output_common_mode stays unmet at six points, at 27 and 125 C. It has two parts:
+This section describes the previous release, whose main OTA had a differential difference CMFB.
+There window_output_common_mode stayed unmet at six points, at 27 and 125 C. It had
+two parts:
 
 - A static part. At tt and 125 C the output common mode is still 21.6 mV above vcmo 100 ns after t0,
   with the outputs at +-0.25 V. On an intermediate layout at ss and 125 C the extracted netlist gave
@@ -587,6 +610,107 @@ In 20 mismatch samples of integrator_step at tt and 27 C (the run of Offset abov
 mode has a mean of 28.7 mV, a sigma of 13.4 mV and a worst of 56.9 mV, 15 samples over 20 mV; the
 gain error a mean of 2.26 %, a sigma of 0.93 % and a worst of 4.30 %, 11 samples over 2 %, all but
 0.23 points of it the offset's shift (Offset).
+
+### Switched-capacitor CMFB
+
+This release replaces the main OTA's differential difference CMFB with the switched-capacitor one
+of doc/fc_ota.md, and works its window common mode and its common mode under mismatch. Every
+attempt ran on a copy of the tree, on the extracted netlist, with `signoff sim
+signoff/sc_integrator.toml integrator_step` at the points named (`-j 5` for the nine points), and
+ota_offset with `--corner tt --samples 30`, outside CI. Probes wrote the output common mode, cmfb
+and cmref of those runs' decks with wrdata and read them period by period.
+
+| Attempt | Change | Cause removed |
+|---|---|---|
+| before | the previous release, from its sign-off run (Figures of that release) | |
+| 1 | the switched-capacitor CMFB (Cc and Cf of one unit a side, S13 to S17), MTAIL from 6 to 8 fingers and MPC from 6 to 8 a side | the sense pairs, whose current errors moved the common mode by 5 to 10 mV a uA; Cc's load had cut the unity-gain frequency to 114 MHz at tt and 125 C on the schematic |
+| 2 | csfp, csfn and cmfb routed with free slots and tracks beside them (`spaced`), the input pair from 3 to 4.5 um | csfp ran beside p2, whose coupling pumped charge onto cmfb every period |
+| 3 | instead of 2's routing, the NMOS halves of S15 and S16 moved from the NMOS main row to the input row, so that csfp keeps out of the channel beside p2; replica cascodes MCK1 and MCK2 | the same pumping, and MCT sinking at 0.8 V against the sinks' 0.25 V |
+| 4 | the NMOS halves of S13 to S17 from 1 to 0.42 um, S6 from one to three fingers | the first period after rst |
+| 5 | CA from six to seven units | CA's push fell short once Cc loaded the output |
+| 6 | S9's PMOS half from 16 to 20 fingers | the same, at 125 C |
+
+| Attempt | Window common mode (mV) | Settling error (%) | Gain error (%) | output_common_mode_mismatch (mV) | Points |
+|---|---|---|---|---|---|
+| before | 17.9 to 36.8 | 0.71 to 1.70 | 0.93 to 1.39 | 40.7 | nine |
+| 1 | 35.7 | 5.95 | 3.09 | | ss, 125 C |
+| 2 | 28.4 | 4.92 | 3.18 | 13.5 | ss, 125 C |
+| 3 | 8.3 to 18.9 | 0.79 to 4.45 | 1.29 to 1.72 | 9.07 | nine |
+| 4 | 5.3 to 12.7 | 0.86 to 4.35 | 1.35 to 1.79 | 9.07 | nine |
+| 5 | 5.9 to 12.9 | 0.30 to 2.77 | 1.47 to 1.87 | 9.07 | nine (`signoff run`) |
+| 6 | 8.4 to 13.9 | 0.28 to 1.97 | 1.51 to 1.88 | 9.07 | nine (sign-off run of Figures) |
+
+What each attempt showed:
+
+- **Attempt 1.** At ss and 125 C the output common mode sat 33 mV above vcmo in every period, with
+  cmfb 9 to 10 mV above cmref, so Cc held 23.5 mV more than the vcmo - cmref that Cf brings it. In
+  the extraction csfp had 4.89 fF to p2 and 0.87 fF to p2b, 1.42 fF to p1 and 1.05 fF to p1b. Cf's
+  plate on cmfb's side moves from cmref to cmfb between p2 and p1 while those clocks swing 1.8 V, so
+  each period it brings about 6.6 fC a side onto cmfb, which Cf must carry away. By hand, 13.1 fC over
+  2 Cf (576 fF) is 22.8 mV, against the 23.5 mV seen.
+- **Attempt 2.** Routed spaced, csfp's net pumping fell from 6.6 to -0.26 fC a side and the window
+  common mode at ss and 125 C to 28.4 mV. The columns pushed the cell to 138.3 by 238.0 um (32915
+  um2, over the 30000 um2 area row), so it was not kept. The 4.5 um input pair was kept: with it the
+  extracted unity-gain frequency at ss and 125 C went from 121.6 to 136.8 MHz.
+- **Attempt 3.** With S15 and S16 in the input row csfp no longer enters the channel above the NMOS
+  main row, and the cell stays 127.8 by 232.5 um. The net pumping of csfp fell to -0.17 fC a side.
+  With MCK1 and MCK2 the schematic's cmfb sits within 0.9 mV of cmref at ss and 125 C (4.4 to 5.3 mV
+  before), and the extracted one 4.7 to 6.9 mV. The window row was met at every point, the worst
+  (18.9 mV, ss and -40 C) in the first period after rst. Removing every coupling between cmfb and
+  the clocks from that extraction took it to 14.6 mV only.
+- **Attempt 4.** In the first period at ss and -40 C, 16.5 to 17.1 mV, the outputs sat 4.7 mV above
+  vcmo while rst held them, because S6 carries the main OTA's common-mode current error while cmfb
+  is tied to cmref, and cmfb sat 3.5 mV above cmref. The rest, about 9 mV, is the charge of S14 and
+  S17 and cmfb's coupling to rst and p1 when they fall. cmref is 0.56 V there, so the NMOS halves carry
+  the charge. The smaller NMOS halves and the wider S6 took the nine-point worst to 12.7 mV. Moving
+  MCD into the PMOS source row beside MPC, tried with attempts 3 and 4, made it worse (21.8 and
+  30.1 mV at ss and -40 C) and was not kept. Six fingers of S6 gave 15.6 mV at ss and -40 C with
+  attempt 6 and were not kept either.
+- **Attempt 5.** From attempt 1 on, the settling error was worse than in the previous release. At ss
+  and 125 C, in the 0.25 V step from -0.375 to -0.5 V, CA's push ended 17 mV short of the step and
+  the main OTA then closed the rest with a time constant of about 4 ns, where the previous release's
+  push ended 5 mV over. Cc adds 288 fF to each output. With seven CA units the 0.25 V steps at ss and
+  125 C went from 4.35 to 2.78 % and at ss and -40 C from 1.53 to 0.65 %. Eight units do not fit two
+  columns of five, and the array's sixth row would take the cell over the area row. The common-mode
+  kick when p2sca falls now swings the output common mode by -16 to +10 mV and is under 1 mV at
+  t0 + 10 ns (ss and 125 C), so it no longer sets the window. Removing the extracted couplings of the
+  outputs and CA to vbp and vbpc (47 fF) took the settling error at ss and 125 C from 2.78 to 2.56 %
+  only.
+- **Attempt 6.** More PMOS in S9 puts more of its level-dependent charge into the step, which helps
+  when hot and hurts when cold. With 12, 16, 20 and 24 fingers the 0.25 V steps gave 3.70, 2.78,
+  1.97 and 1.11 % at ss and 125 C, and 1.18, 0.65, 0.95 and 1.32 % at ss and -40 C. At ff and -40 C
+  20 and 24 fingers gave 1.32 and 1.84 %, with a gain error of 1.90 and 1.96 %. 20 fingers is the
+  least worst settling error that keeps the gain row's margin.
+
+The settling row is still not met, and worse than the previous release's 1.70 %. Its pending row
+gives the figures. The window and mismatch rows are met, and the guard row window_common_mode_guard
+has left signoff/sc_integrator.toml.
+
+Over 20 mismatch samples at tt and 27 C (`signoff sim signoff/sc_integrator.toml integrator_step
+--corner tt --at temp=27 --samples 20 -j 3` on a copy of the tree, outside CI) we split each
+sample's gain error by the first steps of the two runs, +0.5 and -0.5 V after rst: half the
+difference of their gain errors is the offset's share, which flips with the step, and half their sum
+the part that scales with the step.
+
+| Figure over 20 samples | Before: mean | sigma | worst | over the limit | After: mean | sigma | worst | over the limit |
+|---|---|---|---|---|---|---|---|---|
+| window_cm_error_mv | 28.7 | 13.4 | 56.9 | 15 over 20 mV | 10.4 | 3.8 | 16.6 | none |
+| gain_error_pct | 2.26 | 0.93 | 4.30 | 11 over 2 % | 2.93 | 1.18 | 5.90 | 17 |
+| offset's share of the first steps' gain error (%) | | | | | -0.70 | 2.10 | 4.82 in magnitude | |
+| part of the first steps' gain error that scales with the step (%) | | | | | -1.08 | 0.02 | 1.12 in magnitude | |
+| first_shift_mv | 0.95 | 5.80 | 10.75 in magnitude | | -1.74 | 5.26 | 12.04 in magnitude | |
+| offset_per_step_mv | 0.20 | 2.94 | 5.97 in magnitude | | -1.43 | 2.37 | 6.20 in magnitude | |
+| settling_error_pct | | | 0.83 | | 0.96 | 0.25 | 1.47 | 8 over 1 % |
+
+The before columns are the previous release's run of Offset. There the first steps of the two
+signs had equal and opposite gain errors within 0.13 points in every sample, and a fit over the
+thirteen measured steps left at most 0.23 % that scales with the step. In every sample of this release the part that scales with the step stays between
+-1.03 and -1.12 %, and the rest of the gain error, which reaches 5.90 %, is the offset's shift: the
+main OTA's offset (sigma 3.25 mV over 30 samples of ota_offset) and what the layout and the switches
+add to it. No row bounds the gain error over mismatch, and the locked integrator_gain_error row is met
+at the nine points. The offset's share grew against attempt 5's run of the same command, whose
+sigma was 1.45 % with 10 samples over 2 %. The draws are not the same samples, because the design
+has more devices, and we have not separated S9's part of it.
 
 ### Faults and cases
 
