@@ -27,7 +27,12 @@ vshiftp inp outn {vcmi-vcmo}
 xcore inp inn outp outn cmfb cmref ibias iaux1 iaux2 vdda vssa fc_ota
 xccp cmfb cmsp sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
 xccn cmfb cmsn sky130_fd_pr__cap_mim_m3_1 w={unit_w} l={unit_l}
-bcmfb level 0 v = v(cmref) + (v(cmsp) + v(cmsn))/2 - v(vcmo)
+* level = cmref + (cmsp + cmsn)/2 - vcmo, from linear sources: as one B source it took the start-up
+* transient from 2 to 12 Newton iterations a time point.
+ecmref sum1 0 cmref 0 1
+ecmsp sum2 sum1 cmsp 0 0.5
+ecmsn sum3 sum2 cmsn 0 0.5
+ecmfb level sum3 0 vcmo 1
 rcmfb level cmfb 86.8k
 .ends ota_hold
 

@@ -59,10 +59,8 @@ def test_loop_gain_of_the_cell_is_gm_over_output_conductance(tmp_path):
     assert models.exists(), models
     _, text = cli.build_cell("aux_ota", ROOT / "designs")[1:]
     dut = f".lib {models} tt\n{text}"
-    found, log = run_bench(tmp_path, dut, bench="aux_dc")
-    assert "loop_gain_1v1" in found, log[-2000:]
 
-    # Operating point of the same buffer at 1.1 V
+    # Operating point of the same buffer at 1.1 V, run beside the bench
     fingers = {name.lower(): model for name, model in re.findall(r"^X(M[NP]2_\d+) .* sky130_fd_pr__(\S+)", text, re.M)}
     design = tomllib.loads((ROOT / "designs" / "aux_ota.toml").read_text())
     assert sum(name.startswith("mn2") for name in fingers) == design["input_pair"]["fingers"]
@@ -79,7 +77,13 @@ def test_loop_gain_of_the_cell_is_gm_over_output_conductance(tmp_path):
     folder = tmp_path / "hand"
     folder.mkdir()
     (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    hand = re.search(r"^hand = (\S+)$", done.stdout, re.M)
-    assert hand, done.stdout[-2000:] + done.stderr[-2000:]
+    running = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True)
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    found, log = run_bench(bench, dut, bench="aux_dc")
+    stdout, stderr = running.communicate(timeout=120)
+    assert "loop_gain_1v1" in found, log[-2000:]
+    hand = re.search(r"^hand = (\S+)$", stdout, re.M)
+    assert hand, stdout[-2000:] + stderr[-2000:]
     assert found["loop_gain_1v1"] == pytest.approx(float(hand.group(1)), rel=0.1)

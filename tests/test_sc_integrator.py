@@ -4,6 +4,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -139,14 +140,25 @@ def patched_step(folder, patch, marker):
     return found
 
 
+# The two cases run side by side, each ngspice on one thread, to keep the tests inside their budget.
 @pytest.fixture(scope="module")
-def crossed(tmp_path_factory):
-    return patched_step(tmp_path_factory.mktemp("crossed"), "crossed_precharge.patch", "loadp p2pc auxn")
+def cases(tmp_path_factory):
+    jobs = {"crossed": ("crossed_precharge.patch", "loadp p2pc auxn"),
+            "vcmi": ("ota_reference_at_vcmi.patch", "XMS15NP_0 vcmi p2 cstp ")}
+    folders = {key: tmp_path_factory.mktemp(key) for key in jobs}
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        running = {key: pool.submit(patched_step, folders[key], *job) for key, job in jobs.items()}
+    return {key: job.result() for key, job in running.items()}
 
 
 @pytest.fixture(scope="module")
-def reference_at_vcmi(tmp_path_factory):
-    return patched_step(tmp_path_factory.mktemp("vcmi"), "ota_reference_at_vcmi.patch", "XMS15NP_0 vcmi p2 cstp ")
+def crossed(cases):
+    return cases["crossed"]
+
+
+@pytest.fixture(scope="module")
+def reference_at_vcmi(cases):
+    return cases["vcmi"]
 
 
 def test_ota_reference_at_vcmi_fails_the_window_row(reference_at_vcmi):

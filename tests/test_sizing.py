@@ -341,28 +341,35 @@ def test_the_deck_takes_the_corner_models_from_the_kit():
         assert all(Path(line.split()[1]).is_file() for line in sizing.header(corner, 27, {}) if line.startswith(".include"))
 
 
-def signoff_figures(tmp_path, bench):
-    """Figures of signoff sim --schematic at tt, 27 C, on a copy of the project built from its design files."""
+def start_signoff(tmp_path, bench):
+    """signoff sim --schematic at tt, 27 C, started on a copy of the project built from its design files."""
     project = tmp_path / "project"
     for folder in ("signoff", "benches", "designs"):
         shutil.copytree(ROOT / folder, project / folder)
     assert motcap("build", "--designs", "designs", "--out", "build", cwd=project).returncode == 0
-    done = subprocess.run(["signoff", "sim", "signoff/sc_integrator.toml", bench, "--schematic", "--corner", "tt",
-                           "--at", "temp=27", "-j", "1", "--out", str(tmp_path / "signoff")],
-                          cwd=project, capture_output=True, text=True)
-    line = re.search(rf"^{bench} tt temp=27.0: (.*)$", done.stdout, re.M)
-    assert line, done.stdout + done.stderr
+    return subprocess.Popen(["signoff", "sim", "signoff/sc_integrator.toml", bench, "--schematic", "--corner", "tt",
+                             "--at", "temp=27", "-j", "1", "--out", str(tmp_path / "signoff")],
+                            cwd=project, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+
+def signoff_figures(running, bench):
+    """The figures that a started signoff sim printed."""
+    stdout, stderr = running.communicate()
+    line = re.search(rf"^{bench} tt temp=27.0: (.*)$", stdout, re.M)
+    assert line, stdout + stderr
     return {name: float(value) for name, value in re.findall(r"(\w+)=(-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)(?:,|$)", line.group(1))}
 
 
+# The loop's run and the sign-off's run go side by side, one core each.
 @pytest.mark.parametrize("bench", ["ota_ac", "integrator_step"])
 def test_loop_figures_match_signoff_on_the_schematic(tmp_path, bench):
     space = sizing.read_space(SIZING)
     rows = sizing.binding_rows(space, [bench])
+    running = start_signoff(tmp_path, bench)
     result = sizing.Trial(space, tmp_path / "trial", sizing.current(space), ROOT).evaluate(
         rows, [("tt", 27)], 1, with_wiring=False)
     loop = result.figures[bench, "tt", 27]
-    reference = signoff_figures(tmp_path, bench)
+    reference = signoff_figures(running, bench)
     for each in rows:
         assert loop[each.figure] == pytest.approx(reference[each.figure], rel=0.01), each.figure
 

@@ -59,7 +59,8 @@ loop's gain rather than by sense pairs.
 
 Mismatch of the replica branch, of the sinks and of the tail reaches the output common mode through
 the controlled sources alone, because there is no sense pair. Over 30 extracted samples at tt
-(ota_offset) its sigma is 2.8 mV, against 12.9 mV with the earlier differential difference CMFB.
+(ota_offset) its sigma is 2.8 mV in the sign-off run of Figures after extraction, against 12.9 mV with the
+earlier differential difference CMFB.
 
 | Port | Meaning |
 |---|---|
@@ -198,47 +199,43 @@ never starts.
 
 ## Figures after extraction
 
-Every figure below comes from the extracted netlist with wire resistance (Magic, 612.7 fF and 3716
-resistors of wiring) in `signoff run signoff/sc_integrator.toml -j 6` on this design file. The values
-are in build/signoff/sc_integrator/spec/values.csv.
+Every figure below comes from the extracted netlist with wire resistance, in the sign-off run of
+`CI=true bash .ci/run` on a clean clone of commit 7045172, pinned to two cores. The values are in
+build/signoff/sc_integrator/spec/values.csv of that run.
 
 | Corner | DC gain (dB) | UGF (MHz) | UGF open loop (MHz) | Phase margin (deg) | CMFB margin, 600 fF / sampling (deg) | p1 margin (deg) | CM error (mV) | Swing gain, up / down (dB) | Current (uA) | Start-up (us) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C | 65.01 | 199.4 | 210.9 | 70.15 | 71.97 / 57.65 | 57.76 | 0.95 | 63.02 / 63.01 | 351.6 | 0.93 |
-| tt, 27 C | 64.43 | 174.6 | 184.4 | 70.81 | 75.05 / 63.20 | 58.67 | 1.92 | 61.19 / 61.17 | 350.9 | 0.89 |
-| tt, 125 C | 62.76 | 149.0 | 157.2 | 71.73 | 78.08 / 69.01 | 59.99 | 6.00 | 55.71 / 55.67 | 350.3 | 0.83 |
-| ss, -40 C | 65.61 | 196.7 | 207.9 | 70.02 | 73.74 / 60.99 | 57.56 | 0.96 | 63.47 / 63.47 | 350.4 | 0.92 |
-| ss, 27 C | 64.92 | 171.9 | 181.4 | 70.68 | 76.53 / 66.21 | 58.47 | 3.90 | 61.26 / 61.24 | 349.8 | 0.89 |
-| ss, 125 C | 63.11 | 146.6 | 154.6 | 71.58 | 79.25 / 71.69 | 59.77 | 8.21 | 54.87 / 54.83 | 349.2 | 0.83 |
-| ff, -40 C | 64.41 | 202.1 | 213.8 | 70.31 | 70.30 / 54.66 | 58.00 | 2.68 | 62.51 / 62.51 | 352.9 | 0.93 |
-| ff, 27 C | 63.93 | 177.2 | 187.4 | 70.97 | 73.67 / 60.47 | 58.91 | 0.17 | 61.01 / 61.00 | 352.0 | 0.90 |
-| ff, 125 C | 62.41 | 151.3 | 159.8 | 71.92 | 76.98 / 66.60 | 60.27 | 4.12 | 56.31 / 56.28 | 351.3 | 0.84 |
+| tt, -40 C | 64.67 | 193.3 | 204.9 | 70.86 | 70.19 / 62.02 | 73.34 | 0.57 | 62.74 / 62.74 | 351.0 | 1.07 |
+| tt, 27 C | 64.16 | 169.4 | 179.4 | 71.62 | 70.87 / 62.64 | 74.00 | 0.94 | 61.00 / 61.00 | 350.4 | 1.07 |
+| tt, 125 C | 62.59 | 143.7 | 152.1 | 72.72 | 71.69 / 63.70 | 74.96 | 1.48 | 55.89 / 55.89 | 349.9 | 1.08 |
+| ss, -40 C | 65.44 | 184.7 | 195.3 | 71.31 | 69.42 / 61.07 | 74.41 | 0.90 | 63.33 / 63.33 | 350.0 | 1.07 |
+| ss, 27 C | 64.81 | 161.5 | 170.6 | 72.05 | 70.13 / 61.72 | 75.02 | 1.29 | 61.27 / 61.27 | 349.5 | 1.09 |
+| ss, 125 C | 63.10 | 136.9 | 144.5 | 73.10 | 70.99 / 62.84 | 75.90 | 1.87 | 55.43 / 55.42 | 349.1 | 1.10 |
+| ff, -40 C | 63.88 | 201.9 | 214.6 | 70.46 | 70.97 / 63.08 | 72.23 | 0.25 | 62.10 / 62.10 | 352.0 | 1.06 |
+| ff, 27 C | 63.47 | 177.3 | 188.3 | 71.24 | 71.62 / 63.68 | 72.93 | 0.61 | 60.65 / 60.65 | 351.3 | 1.06 |
+| ff, 125 C | 62.05 | 150.6 | 159.8 | 72.39 | 72.39 / 64.68 | 73.97 | 1.12 | 56.20 / 56.20 | 350.8 | 1.06 |
 
-With the outputs held apart the common mode stayed within 7.5 mV of vcmo at every point.
+With the outputs held apart the common mode stayed within 1.9 mV of vcmo at every point.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| dc_gain | at least 55 dB | 62.41 dB | ff, 125 C |
-| unity_gain_frequency | at least 120 MHz | 146.6 MHz | ss, 125 C |
-| phase_margin | at least 60 deg | 70.02 deg | ss, -40 C |
-| cmfb_phase_margin | at least 45 deg | 54.66 deg | ff, -40 C |
-| output_common_mode_error | at most 20 mV | 8.21 mV | ss, 125 C |
-| swing_gain | at least 50 dB | 54.83 dB | ss, 125 C |
-| main_ota_current | at most 440 uA | 352.9 uA | ff, -40 C |
-| p1_phase_margin | at least 45 deg | 57.56 deg | ss, -40 C |
-| bias_startup | at most 5 us | 0.93 us | ff, -40 C |
-| offset_sigma (stretch) | measured | 3.18 mV | tt, 30 samples |
-| output_common_mode_sigma (stretch) | measured | 14.16 mV | tt, 30 samples |
+| dc_gain | at least 55 dB | 62.05 dB | ff, 125 C |
+| unity_gain_frequency | at least 120 MHz | 136.9 MHz | ss, 125 C |
+| phase_margin | at least 60 deg | 70.46 deg | ff, -40 C |
+| cmfb_phase_margin | at least 45 deg | 61.07 deg | ss, -40 C |
+| output_common_mode_error | at most 20 mV | 1.87 mV | ss, 125 C |
+| swing_gain | at least 50 dB | 55.42 dB | ss, 125 C |
+| main_ota_current | at most 440 uA | 352.0 uA | ff, -40 C |
+| p1_phase_margin | at least 45 deg | 72.23 deg | ff, -40 C |
+| bias_startup | at most 5 us | 1.10 us | ss, 125 C |
+| output_common_mode_mismatch | at most 15 mV | 9.07 mV | tt, 30 samples |
+| offset_sigma (stretch) | measured | 3.25 mV | tt, 30 samples |
+| output_common_mode_sigma (stretch) | measured | 2.81 mV | tt, 30 samples |
 
 The current is that of the vdda pin with both bias outputs loaded by 0.7 V, without the reference.
-The common-mode margin is set by the sampling-phase loop, which is faster than the 600 fF one, and is
-least when fast and cold. The integrator's own load is about 750 fF a side, so its unity-gain
-frequency there is about a fifth lower than in ota_ac.
-
-Mismatch moves the output common mode further than the corners do. Over the 30 samples its sigma is
-14.2 mV, so some samples leave the 20 mV that the specification holds at the corners. 1 uA into each
-output moves the common mode by 5 to 10 mV, and more common-mode loop gain at this current needs a
-change of the CMFB, which is still open in the design review table.
+The common-mode margin is set by the sampling-phase loop, where Cf lies in parallel with Cc. The
+integrator's own load is about 750 fF a side, so its unity-gain frequency there is about a fifth
+lower than in ota_ac.
 
 ## Layout
 
@@ -256,15 +253,17 @@ at both ends of its stubs as well as in the middle. With one stub and one column
 
 ## Planted faults
 
+The figures are from the sign-off run of Figures after extraction.
+
 | Fault | Patch | Caught by | Figure with the fault |
 |---|---|---|---|
-| half_input_pair | halves the input-pair finger width that the generator reads | unity_gain_frequency | 112.7 MHz at ss, 125 C |
-| wide_cmfb_load | doubles the CMFB load width that the generator reads | output_common_mode_error | 232 to 330 mV at the eight points with figures |
-| no_startup | leaves MST out of the layout and netlist | bias_startup | 7.2 to 10 us at -40 C |
-| long_cascode_bias | doubles the vbnc diode length that the generator reads | not caught | swing_gain 54.6 dB at ss, 125 C (54.8 clean) |
+| half_input_pair | halves the input-pair finger width that the generator reads | unity_gain_frequency | 108.8 MHz at ss, 125 C and 115.5 MHz at tt, 125 C |
+| wide_cmfb_load | doubles the width of MCD, the replica diode that sets cmref | output_common_mode_error | 41.9 to 60.4 mV at the nine points |
+| no_startup | leaves MST out of the layout and netlist | bias_startup | 9.4 to 10 us at -40 and 27 C (1.4 to 1.7 us at 125 C) |
+| long_cascode_bias | doubles the vbnc diode length that the generator reads | not caught | swing_gain 54.75 dB at ss, 125 C (55.42 clean) |
 
-With wide_cmfb_load the common-mode loops at ss and 125 C no longer reach unity gain, so that run
-gives no figures. long_cascode_bias raises vbnc, and MB1K goes 110 mV into triode at ss and 125 C,
-but with outn at 0.85 V MNK2 keeps 18 mV of margin and the swing gain moves by only 0.2 dB. The patch
-is kept in tests/faults. It is not a [[fault]] entry, because its miss needs a pending row that the
-locked list does not have, and the miss is listed in signoff/pending.
+wide_cmfb_load still tests the CMFB's load ratio. With MCD twice as wide, cmref no longer equals the
+gate voltage that the controlled sources need for the tail and sink currents, and the loop still
+holds cmfb at cmref, so the output common mode moves. long_cascode_bias raises vbnc, and with the
+outputs held at 0.85 and 1.35 V the swing gain falls by only 0.67 dB at ss and 125 C, so no row
+catches it. The patch is a [[fault]] entry, and its miss is listed in signoff/pending.

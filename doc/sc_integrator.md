@@ -285,38 +285,37 @@ What took the time off, every row, point, sample and fault kept:
 
 ## Figures
 
-The figures below are from `signoff run signoff/sc_integrator.toml` of this release's tree, on a copy
-of the working tree before its commit and outside CI, on the extracted netlist with one ngspice thread
-a run. settling_error_pct is the larger of the two sizes' columns.
+The figures below are from the sign-off run of `CI=true bash .ci/run` on a clean clone of commit
+7045172, pinned to two cores, on the extracted netlist with one ngspice thread a run. settling_error_pct is the larger of the two sizes' columns.
 
 | Corner | Temp (C) | settling, 0.5 V (%) | settling, 0.25 V (%) | settling_error_off_pct | assist_ratio | gain_error_pct | window_cm_error_mv | current_ua | offset_per_step_mv | first_shift_mv | summing_drift_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 0.60 | 1.01 | 27.85 | 45.21 | 1.64 | 13.23 | 615.1 | -0.26 | 0.48 | 3.74 |
-| tt | 27 | 0.53 | 0.70 | 28.30 | 57.29 | 1.67 | 11.02 | 615.0 | -0.31 | 0.52 | 4.10 |
-| tt | 125 | 0.12 | 0.60 | 34.54 | 1162.3 | 1.67 | 8.40 | 616.1 | -0.37 | 0.61 | 4.17 |
-| ss | -40 | 0.62 | 0.94 | 34.49 | 13.53 | 1.51 | 13.88 | 609.9 | -0.26 | 0.33 | 3.63 |
-| ss | 27 | 0.64 | 0.92 | 34.75 | 18.79 | 1.55 | 12.16 | 610.7 | -0.30 | 0.40 | 3.23 |
-| ss | 125 | 0.74 | 1.97 | 37.43 | 29.74 | 1.53 | 8.57 | 612.2 | -0.36 | 0.48 | 3.56 |
-| ff | -40 | 0.67 | 1.32 | 21.44 | 26.36 | 1.85 | 12.42 | 620.2 | -0.33 | 0.61 | 4.87 |
-| ff | 27 | 0.61 | 1.13 | 24.57 | 37.99 | 1.88 | 9.57 | 619.5 | -0.35 | 0.72 | 5.22 |
-| ff | 125 | 0.28 | 0.26 | 32.83 | 103.5 | 1.86 | 10.20 | 619.9 | -0.38 | 0.78 | 3.21 |
+| tt | -40 | 0.59 | 1.02 | 27.83 | 43.95 | 1.67 | 13.23 | 615.1 | -0.34 | 0.47 | 3.58 |
+| tt | 27 | 0.52 | 0.71 | 28.28 | 56.76 | 1.70 | 11.02 | 615.0 | -0.38 | 0.50 | 3.97 |
+| tt | 125 | 0.11 | 0.61 | 34.54 | 965.9 | 1.71 | 8.40 | 616.1 | -0.46 | 0.59 | 4.03 |
+| ss | -40 | 0.63 | 0.95 | 34.48 | 13.46 | 1.53 | 13.88 | 609.9 | -0.31 | 0.34 | 3.51 |
+| ss | 27 | 0.65 | 0.93 | 34.74 | 18.70 | 1.57 | 12.16 | 610.7 | -0.35 | 0.41 | 3.12 |
+| ss | 125 | 0.73 | 1.99 | 37.42 | 29.41 | 1.56 | 8.57 | 612.2 | -0.42 | 0.48 | 3.44 |
+| ff | -40 | 0.67 | 1.31 | 21.41 | 25.42 | 1.90 | 12.42 | 620.3 | -0.44 | 0.57 | 4.58 |
+| ff | 27 | 0.61 | 1.12 | 24.57 | 37.25 | 1.93 | 9.59 | 619.5 | -0.45 | 0.67 | 5.05 |
+| ff | 125 | 0.27 | 0.24 | 32.83 | 104.8 | 1.91 | 10.20 | 619.9 | -0.49 | 0.73 | 3.05 |
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| settling_error | at most 1 % | 1.97 % | ss, 125 C | 0.5 V steps met at every point (0.74 % at worst); 0.25 V steps miss at four points; pending |
-| integrator_gain_error | at most 2 % | 1.88 % | ff, 27 C | met at every point |
+| settling_error | at most 1 % | 1.99 % | ss, 125 C | 0.5 V steps met at every point (0.73 % at worst); 0.25 V steps miss at four points; pending |
+| integrator_gain_error | at most 2 % | 1.93 % | ff, 27 C | met at every point |
 | window_output_common_mode | at most 20 mV | 13.88 mV | ss, -40 C | met at every point |
 | output_common_mode_mismatch | at most 15 mV | 9.07 mV | tt, 30 samples | met |
-| summing_node_drift | at most 20 mV | 5.22 mV | ff, 27 C | met |
-| assist_ratio | at least 3 | 13.53 | ss, -40 C | met |
+| summing_node_drift | at most 20 mV | 5.05 mV | ff, 27 C | met |
+| assist_ratio | at least 3 | 13.46 | ss, -40 C | met |
 | supply_current | at most 650 uA | 620.3 uA | ff, -40 C | met |
 | area | at most 30000 um2 | 29713 um2 | | met |
 | aux_loop_gain | at least 20 | 22.41 | ff, 125 C | met |
-| input_capacitance (stretch) | measured | 2601.5 fF at tt, -40 C | | 2430.0 to 2731.9 fF |
+| input_capacitance (stretch) | measured | 2601.2 fF at tt, -40 C | | 2430.1 to 2731.8 fF |
 
 Against the previous release the window common mode went from 17.9 to 36.8 mV to 8.4 to 13.9 mV and
 the mismatch row from 40.7 to 9.07 mV. The settling error of the 0.25 V steps went from 1.70 to
-1.97 % at ss and 125 C, and the gain error's worst from 1.39 to 1.88 % (ff, 27 C), in both releases a
+1.99 % at ss and 125 C, and the gain error's worst from 1.39 to 1.93 % (ff, 27 C), in both releases a
 step after a step with the paths off (period 3 of run 1 here). The input capacitance reads 237 to
 243 fF more at the two ends of its range, and we have not probed why. The attempts that led here are in Switched-capacitor CMFB.
 
@@ -638,7 +637,7 @@ and cmref of those runs' decks with wrdata and read them period by period.
 | 3 | 8.3 to 18.9 | 0.79 to 4.45 | 1.29 to 1.72 | 9.07 | nine |
 | 4 | 5.3 to 12.7 | 0.86 to 4.35 | 1.35 to 1.79 | 9.07 | nine |
 | 5 | 5.9 to 12.9 | 0.30 to 2.77 | 1.47 to 1.87 | 9.07 | nine (`signoff run`) |
-| 6 | 8.4 to 13.9 | 0.28 to 1.97 | 1.51 to 1.88 | 9.07 | nine (sign-off run of Figures) |
+| 6 | 8.4 to 13.9 | 0.24 to 1.99 | 1.53 to 1.93 | 9.07 | nine (sign-off run of Figures) |
 
 What each attempt showed:
 
@@ -714,27 +713,29 @@ has more devices, and we have not separated S9's part of it.
 
 ### Faults and cases
 
-The fault results are from the sign-off run of the Figures.
+The fault results are from the sign-off run of Figures (commit 7045172).
 
 - no_assist_path (tests/faults/no_assist_path.patch) removes S7 to S11 and CA from the generator and
-  keeps the p2sca and p2pc ports on two small gates that join nothing else. It is caught by
-  spec:assist_ratio, 0.995 to 1.004 at the nine points against at least 3.
+  keeps the p2sca and p2pc ports on the gates of the S18 and S19 dummies, which join nothing else. It
+  is caught by spec:assist_ratio, 0.987 to 0.996 at the nine points against at least 3.
 - cs_summing_plate_at_vcmo (tests/faults/cs_summing_plate_at_vcmo.patch) holds Cs's summing plate at
-  vcmo in p1e. It is caught by spec:summing_node_drift, 100.4 to 105.0 mV at the nine points against
-  at most 20 mV.
-- half_input_pair, wide_cmfb_load, no_startup and no_guard_ring are caught as before. long_cascode_bias
-  is still not caught and keeps its pending row.
+  vcmo in p1e. It is caught by spec:summing_node_drift, 94.3 to 96.1 mV at the nine points against at most
+  20 mV.
+- half_input_pair, wide_cmfb_load, no_startup and no_guard_ring are described in the main OTA's note.
+  long_cascode_bias is still not caught (swing_gain 54.75 dB at ss and 125 C against 55.42 dB
+  clean) and keeps its pending row.
 - The main OTA's common-mode reference on vcmi (tests/cases/ota_reference_at_vcmi.patch), the mutant
-  of design review case 54, takes the window common mode to 100.8 mV on the schematic at tt in
-  tests/test_sc_integrator.py, over the 40 mV of the own row window_common_mode_guard, which the
-  sound design meets at every point (36.8 mV at worst). It is a case of the tests, not a [[fault]],
-  because the locked window row that it breaks is pending.
+  of design review case 54, takes the window common mode to 99.8 mV on the schematic at tt in
+  tests/test_sc_integrator.py, against 1.3 mV for the sound design there, and the test asserts that
+  it misses the window row's 20 mV. It stays a case of the tests and not a [[fault]], because the
+  sign-off's row reads the extracted netlist and the case is a schematic one. The guard row
+  window_common_mode_guard has left, because the locked window row is met.
 - The crossed pre-charge case (tests/cases/crossed_precharge.patch) on the schematic at tt gives
-  17.18 % (8.75 % for the 0.5 V steps) against 20.90 % with both paths off, in
+  9.16 % (5.00 % for the 0.5 V steps) against 14.88 % with both paths off, in
   tests/test_sc_integrator.py. The SCA path still carries the output, so the crossed case is not
   worse than no assistance, and that test stays a listed miss
   (motcap:cases:crossed_precharge_worse_than_off in signoff/pending). A second test asserts that the
   crossed case misses the 1 % settling row, which it does; the clean integrator on the schematic
-  at tt and 27 C misses it too, 2.02 % (1.40 % for the 0.5 V steps; `signoff sim
+  at tt and 27 C misses it too, 1.94 % (1.19 % for the 0.5 V steps; `signoff sim
   signoff/sc_integrator.toml integrator_step --schematic --corner tt --at temp=27`, this release),
   because CA is sized with the extracted wiring, so that test still does not tell the two apart.
