@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=src $(PYTHON)
 
-.PHONY: build rings signoff size symmetry test wiring
+.PHONY: build crossings datasheet rings signoff size symbols symmetry test wiring
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -12,6 +12,10 @@ $(VENV)/installed: pyproject.toml
 # The sources under src/ come first, so that a patched copy builds from its own code.
 build: $(VENV)/installed
 	$(RUN) -m motcap build
+
+# xschem symbols of the blocks, which are kept in symbols/ and checked against the netlists by the tests.
+symbols: build
+	$(RUN) -m motcap symbols
 
 rings: build
 	$(RUN) -m motcap check rings build/gds/*.gds
@@ -33,8 +37,18 @@ SAMPLER ?= tpe
 size: $(VENV)/installed
 	$(RUN) -m motcap size designs/sc_integrator.sizing.toml --trials $(TRIALS) --sampler $(SAMPLER)
 
+# The shortest bench of each block at the crossings of the ranges, outside CI; figures in doc/crossings.md.
+CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot,supply_low,supply_high
+crossings: build
+	signoff sim signoff/crossings.toml ota_ac aux_dc switch_ron integrator_step --corner $(CROSSINGS) -j 3
+
 signoff: build rings
 	signoff run signoff/sc_integrator.toml
+
+# Datasheets of the three blocks from the last sign-off run and its waveforms; CI writes them into build/.
+DATASHEET_OUT ?= doc/datasheet
+datasheet: $(VENV)/installed
+	$(RUN) -m motcap datasheet signoff/sc_integrator.toml --out $(DATASHEET_OUT)
 
 test: $(VENV)/installed
 	$(RUN) -m pytest -q

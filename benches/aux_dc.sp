@@ -44,5 +44,18 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10
   let current = current_ua[$index]
   echo "sweep $&level $&gain $&current"
 end
+
+* WAVEFORMS
+* The sweep goes to sweep.txt in the run's folder, for the datasheet. Its vectors sit in the const
+* plot, which has no scale, so they are copied into a plot of their own with the input as scale.
+* The copies need new names, because let on a name that const holds writes into const.
+setplot new
+let sweep_input = const.inputs
+let sweep_loop_gain = const.loop_gain
+let sweep_current_ua = const.current_ua
+setscale sweep_input
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt sweep_loop_gain sweep_current_ua
 .endc
 .end

@@ -82,6 +82,9 @@ sresetn loadn vcmo p1 0 reset
 .options reltol=2e-4
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * RUNS
 * Outputs are differential, in units of the 0.5 V step's output step, 0.25 V at Cs/Cint = 0.5.
 *   run 1: + + - - + + -h +h - -   outputs 1 2 1 0 1 2 1.5 2 1 0, paths off in periods 2 and 4
@@ -148,6 +151,9 @@ foreach run 1 2
   let load_diff = v(loadp) - v(loadn)
   let out_cm = abs((v(outp) + v(outn))/2 - v(vcmo))
   let in_diff = v(inp) - v(inn)
+
+  * The outputs of each run go to step_run1 and step_run2 in the run's folder, for the datasheet.
+  wrdata step_run$run out_diff load_diff
 
   * A measure that fails leaves its vector as preset here, and the run then prints no figure.
   let held = 1e9

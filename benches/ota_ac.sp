@@ -259,5 +259,11 @@ print cmfb_phase_margin_deg
 let loop_p1_db = db(loop_p1)
 let loop_p1_phase = 180 + cph(loop_p1)*180/pi
 meas ac p1_phase_margin_deg find loop_p1_phase when loop_p1_db=0 fall=1
+
+* WAVEFORMS
+* The open-loop gain and the differential loop go to loop_gain.txt in the run's folder, for the datasheet.
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt gain_db loop_dm_db loop_dm_phase
 .endc
 .end

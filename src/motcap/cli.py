@@ -6,6 +6,8 @@ import tempfile
 import time
 from pathlib import Path
 
+from motcap import datasheet
+from motcap import symbols
 from motcap.build import CELLS, build_cell, write_netlists
 from motcap.checks import rings, symmetry
 from motcap.design import DesignError
@@ -176,6 +178,17 @@ def main(argv=None):
     wires.add_argument("--source", help="words for the table's header that name the extraction (default: its path)")
     wires.set_defaults(run=make_wiring)
 
+    sheets = commands.add_parser("datasheet", help="datasheets of the integrator and its OTAs from the sign-off run")
+    sheets.add_argument("config", metavar="CONFIG.toml")
+    sheets.add_argument("--out", default="doc/datasheet")
+    sheets.add_argument("--signoff", help="the sign-off run's folder (default: build/signoff/NAME, NAME the configuration's)")
+    sheets.set_defaults(run=datasheet.run)
+
+    symbol_maker = commands.add_parser("symbols", help="xschem symbols of the blocks, pins in their netlists' port order")
+    symbol_maker.add_argument("--spice", default="build/spice")
+    symbol_maker.add_argument("--out", default="symbols")
+    symbol_maker.set_defaults(run=lambda arguments: symbols.run(arguments.spice, arguments.out))
+
     checks = commands.add_parser("check", help="the project's own layout checks").add_subparsers(dest="check", required=True)
     ring_check = checks.add_parser("rings", help="every transistor group inside a closed, contacted tap ring of its type")
     ring_check.add_argument("files", nargs="+", metavar="FILE.gds")
@@ -188,7 +201,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
-    except (DesignError, SizeError, RouteError, conductance.StudyError, sizing.SizingError, wiring.WiringError) as error:
+    except (DesignError, SizeError, RouteError, conductance.StudyError, sizing.SizingError, wiring.WiringError,
+            symbols.SymbolError, datasheet.DatasheetError) as error:
         print(f"motcap {arguments.command}: {error}", file=sys.stderr)
         return 2
 

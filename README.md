@@ -22,11 +22,14 @@ the schematic, with the extracted wiring capacitance of the integrator's nets ad
 ## Use
 
     make signoff    # install the package, build every layout and netlist, run signoff on the integrator
+    make datasheet  # doc/datasheet from the last sign-off run: spec rows, crossings, waveforms, layouts
     make rings      # build every layout and run the guard-ring check on it
     make test       # install the package and run the unit tests
     make symmetry   # extract the integrator and compare the capacitance of its p and n nets
     make wiring     # extract the integrator and write designs/sc_integrator.wiring.csv
     make size       # the least-area study, TRIALS=300 SAMPLER=tpe by default
+    make crossings  # the shortest bench of each block at the crossings of the ranges (doc/crossings.md)
+    make symbols    # xschem symbols of the three blocks into symbols/, for use with build/spice/CELL.spice
 
 `make build` alone writes build/gds/CELL.gds and build/spice/CELL.spice for every cell. A bad design
 file stops it with one line that names the file, key and value, and leaves build/ as it was.

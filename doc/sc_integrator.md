@@ -715,9 +715,15 @@ has more devices, and we have not separated S9's part of it.
 
 The fault results are from the sign-off run of Figures (commit 7045172).
 
-- no_assist_path (tests/faults/no_assist_path.patch) removes S7 to S11 and CA from the generator and
-  keeps the p2sca and p2pc ports on the gates of the S18 and S19 dummies, which join nothing else. It
-  is caught by spec:assist_ratio, 0.987 to 0.996 at the nine points against at least 3.
+- no_assist_path (tests/faults/no_assist_path.patch) removes S9, S10 and S11 from the generator and
+  keeps the p2sca and p2pc ports on the gates of the S18 and S19 dummies, which join nothing else.
+  CA and S7 and S8 stay, so CA is still charged in p1 but never reaches the output, and the array
+  keeps its shape. It is caught by spec:assist_ratio, 1.005 at ss and -40 C and 0.998 at tt and 27 C
+  against at least 3 (`signoff sim` on a patched copy, outside CI). The earlier form of the fault also
+  removed S7, S8 and CA, which gave 0.987 to 0.996 at the nine points of the sign-off run, but its
+  extracted cell held 20174 resistors, 17371 of them on vssa, against 6462 for the sound design. The
+  present form holds 4130, and its integrator_step run at ss and -40 C took 99 s on one core against
+  113 s for the sound design, run side by side.
 - cs_summing_plate_at_vcmo (tests/faults/cs_summing_plate_at_vcmo.patch) holds Cs's summing plate at
   vcmo in p1e. It is caught by spec:summing_node_drift, 94.3 to 96.1 mV at the nine points against at most
   20 mV.
