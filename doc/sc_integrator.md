@@ -256,32 +256,32 @@ between runs, and input_capacitance_ff by 0.7 fF in the step bench (2338.4 and 2
 
 ### Run time
 
-`make signoff` of this release's tree, pinned to two cores (`taskset -c 0,1`, outside CI, on a copy
-of the working tree before its commit), took 1572 s: spec 771 s and faults 799 s, the rest building,
-DRC, LVS and extraction. The review's CI run of the last release took 1680 s for spec and 1402 s
-for faults on two cores. The time of each run on one core, from the run folders of spec in that
-sign-off run (run.sp written to run.log's last line), against the review's:
+`CI=true bash .ci/run` on a clean clone of commit 87fffe4, pinned to two cores (`taskset -c 0,1`)
+with an empty HOME, took 2388 s: unit tests 190 s, spec 1055 s, faults 1102 s, and the rest
+building, the ring check, DRC, LVS, extraction and the datasheets. `make signoff` alone took about
+2190 s, which is over the 35 minutes that the plan gives the integrator's sign-off on two cores, and
+that stands in signoff/pending. The previous release's sign-off took 1572 s (spec 771 s and faults
+799 s). The time of each run on one core, from the run folders of spec in that run (run.sp written to
+run.log's last line, with the two workers side by side):
 
-| Bench | Runs in spec | Runs in faults | One run, before (s) | One run, now (s) |
+| Bench | Runs in spec | Runs in faults | One run, previous release (s) | One run, now (s) |
 |---|---|---|---|---|
-| integrator_step | 12, now 9 | 9 (no_assist_path) | 122 to 142, 175 to 188 for the three without a temperature | 74 to 89 |
-| integrator_run | 9 | 9 (cs_summing_plate_at_vcmo) | 121 to 150 | 46 to 66 |
-| ota_ac | 9 | 27 (half_input_pair, wide_cmfb_load, long_cascode_bias) | 25 to 32 | 17 to 29 |
-| ota_startup | 9 | 9 (no_startup) | about 15 | 5.5 to 8.8 |
-| ota_offset | 30 | | not given | 0.4 to 0.7 |
-| aux_dc | 9 | | not given | 0.3 to 0.5 |
+| integrator_step | 9 | 9 (no_assist_path) | 74 to 89 | 110 to 131 |
+| integrator_run | 9 | 9 (cs_summing_plate_at_vcmo) | 46 to 66 | 71 to 104 |
+| ota_ac | 9 | 27 (half_input_pair, wide_cmfb_load, long_cascode_bias) | 17 to 29 | 18 to 25 |
+| ota_startup | 9 | 9 (no_startup) | 5.5 to 8.8 | 7 to 10 |
+| ota_offset | 30 | | 0.4 to 0.7 | under 1 |
+| aux_dc | 9 | | 0.3 to 0.5 | under 1 |
 
-What took the time off, every row, point, sample and fault kept:
+The integrator's benches are slower because the CMFB's five switches a side, its capacitors and
+their wiring are in the extracted cell. Three changes kept the rest in hand:
 
-- The lock's input_capacitance row now has the nine points of the others, so the three runs
-  without a temperature are gone.
-- integrator_step simulates 643 ns in two transients, where the earlier bench simulated 1114 ns in
-  three: each measured p2 lasts 30 ns, which is enough (Bench accuracy), no step is simulated twice,
-  and the bench runs at reltol 2e-4.
-- integrator_run takes time steps of up to 2 ns where it took 0.5 ns.
-- The guard rings' n-tap contacts are 8 um apart, not 4 um. The extraction keeps a resistor for
-  each contact, and the vdda network of the integrator fell from 2217 to 1266 resistors; at ff and
-  -40 C integrator_step went from 156 to 121 s on one core at reltol 1e-4.
+- The OTA benches build the CMFB's level from four linear sources, where one B source had taken a
+  start-up run at 125 C from 10 to 383 s, at 12 Newton iterations a time point against 2.
+- no_assist_path keeps CA and its copy switches. Its earlier form, which removed them too, extracted
+  20174 resistors (17371 on vssa) against 6462 for the sound cell, and its step runs took about
+  twice as long as the sound cell's. Its faults took 1931 s in the CI run of commit 7045172.
+- The unit tests run each pair of simulations side by side (190 s, 335 s before).
 
 ## Figures
 
@@ -713,17 +713,16 @@ has more devices, and we have not separated S9's part of it.
 
 ### Faults and cases
 
-The fault results are from the sign-off run of Figures (commit 7045172).
+The fault results are from the sign-off run of Figures (commit 7045172), except no_assist_path's,
+which are from the run of Run time (commit 87fffe4).
 
 - no_assist_path (tests/faults/no_assist_path.patch) removes S9, S10 and S11 from the generator and
   keeps the p2sca and p2pc ports on the gates of the S18 and S19 dummies, which join nothing else.
   CA and S7 and S8 stay, so CA is still charged in p1 but never reaches the output, and the array
-  keeps its shape. It is caught by spec:assist_ratio, 1.005 at ss and -40 C and 0.998 at tt and 27 C
-  against at least 3 (`signoff sim` on a patched copy, outside CI). The earlier form of the fault also
-  removed S7, S8 and CA, which gave 0.987 to 0.996 at the nine points of the sign-off run, but its
-  extracted cell held 20174 resistors, 17371 of them on vssa, against 6462 for the sound design. The
-  present form holds 4130, and its integrator_step run at ss and -40 C took 99 s on one core against
-  113 s for the sound design, run side by side.
+  keeps its shape. It is caught by spec:assist_ratio, 0.966 to 1.007 at the nine points of the run of Run time
+  against at least 3. The earlier form of the fault also removed S7, S8
+  and CA, which gave 0.987 to 0.996, but its extracted cell held 20174 resistors, 17371 of them on
+  vssa, against 6462 for the sound design. The present form holds 4130.
 - cs_summing_plate_at_vcmo (tests/faults/cs_summing_plate_at_vcmo.patch) holds Cs's summing plate at
   vcmo in p1e. It is caught by spec:summing_node_drift, 94.3 to 96.1 mV at the nine points against at most
   20 mV.
