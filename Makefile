@@ -2,7 +2,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 RUN := PYTHONPATH=src $(PYTHON)
 
-.PHONY: build crossings datasheet rings signoff size symbols symmetry test wiring
+.PHONY: build crossings datasheet rings signoff size strongarm symbols symmetry test wiring
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -44,6 +44,10 @@ crossings: build
 
 signoff: build rings
 	signoff run signoff/sc_integrator.toml
+
+# The comparator's sign-off, outside CI while one of its runs on the extracted cell takes about a minute.
+strongarm: build rings
+	signoff run signoff/strongarm.toml
 
 # Datasheets of the three blocks from the last sign-off run and its waveforms; CI writes them into build/.
 DATASHEET_OUT ?= doc/datasheet

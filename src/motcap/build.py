@@ -3,10 +3,10 @@ from pathlib import Path
 import klayout.db as db
 
 from motcap import tech
-from motcap.blocks import aux_ota, fc_ota, sc_integrator, switch_tg
+from motcap.blocks import aux_ota, fc_ota, sc_integrator, strongarm, switch_tg
 from motcap.design import Design
 
-CELLS = {"fc_ota": fc_ota, "aux_ota": aux_ota, "switch_tg": switch_tg, "sc_integrator": sc_integrator}
+CELLS = {"fc_ota": fc_ota, "aux_ota": aux_ota, "switch_tg": switch_tg, "sc_integrator": sc_integrator, "strongarm": strongarm}
 
 
 def build_cell(name, designs):

@@ -22,6 +22,7 @@ the schematic, with the extracted wiring capacitance of the integrator's nets ad
 ## Use
 
     make signoff    # install the package, build every layout and netlist, run signoff on the integrator
+    make strongarm  # signoff on the comparator, not yet in CI
     make datasheet  # doc/datasheet from the last sign-off run: spec rows, crossings, waveforms, layouts
     make rings      # build every layout and run the guard-ring check on it
     make test       # install the package and run the unit tests
@@ -38,8 +39,11 @@ file stops it with one line that names the file, key and value, and leaves build
 
 The project needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, and the
 sign-off command `signoff`, which runs the kit's DRC and LVS, extracts parasitics and runs the
-testbenches in benches/ on the extracted netlists over corners and mismatch. Its configuration is
-signoff/sc_integrator.toml, which includes the locked specification signoff/sc_integrator.limits.toml.
+testbenches in benches/ on the extracted netlists over corners and mismatch. Its configurations are
+signoff/sc_integrator.toml and signoff/strongarm.toml, which include the locked specifications
+signoff/sc_integrator.limits.toml and signoff/strongarm.limits.toml. CI runs the integrator's. The
+comparator's is not in CI yet, because one of its runs on the extracted cell takes about a minute
+and CI would pass its 45 minutes; doc/strongarm.md gives its state.
 
 The last line of a signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in signoff/pending, the list of rows, cells, faults and

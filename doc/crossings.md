@@ -78,8 +78,7 @@ The settling error misses at five crossings:
 At the sign-off points only the 0.25 V steps miss (1.99 % at worst, ss and 125 C) and the 0.5 V
 steps meet the row everywhere (0.73 % at worst). At three crossings the 0.5 V steps miss as well, so
 the crossings are the harder case for the larger step. The row is pending at the sign-off points, and
-the crossings' misses stand in signoff/pending under motcap:crossings:settling_error with these
-figures. Every other row is met at every crossing.
+its row in signoff/pending carries the crossings' misses with these figures. Every other row is met at every crossing.
 
 At 1.89 V the 0.25 V steps settle to 1.15 % and at 1.71 V to 0.56 %. The specification names 1.8 V,
 so the supply points are a study and no row of ours holds them, but a filter that runs from 1.89 V

@@ -259,8 +259,9 @@ between runs, and input_capacitance_ff by 0.7 fF in the step bench (2338.4 and 2
 `CI=true bash .ci/run` on a clean clone of commit 87fffe4, pinned to two cores (`taskset -c 0,1`)
 with an empty HOME, took 2388 s: unit tests 190 s, spec 1055 s, faults 1102 s, and the rest
 building, the ring check, DRC, LVS, extraction and the datasheets. `make signoff` alone took about
-2190 s, which is over the 35 minutes that the plan gives the integrator's sign-off on two cores, and
-that stands in signoff/pending. The previous release's sign-off took 1572 s (spec 771 s and faults
+2190 s, which is over the 35 minutes that the plan gives the integrator's sign-off on two cores. The
+locked list of open items has no row for a budget, so the miss is written here and not in
+signoff/pending. The previous release's sign-off took 1572 s (spec 771 s and faults
 799 s). The time of each run on one core, from the run folders of spec in that run (run.sp written to
 run.log's last line, with the two workers side by side):
 
