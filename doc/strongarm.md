@@ -68,7 +68,9 @@ capacitors, 342.1 fF of wiring).
 The comparator's sign-off is not in CI yet. `make strongarm` on a copy of the tree, outside CI, on
 six cores, was stopped after the decision bench's nine points and 13 of the 30 offset samples,
 because a run on the extracted cell takes about a minute (60 s for one decision run on one core,
-against 1.1 s of simulation for the schematic stand-in).
+against 1.1 s of simulation for the schematic stand-in). The offset and kickback at tt, 27 C without
+mismatch are from `signoff sim signoff/strongarm.toml comparator_kickback comparator_offset --corner
+tt --at temp=27 --samples 0` on the same copy.
 
 | Row | Limit | Schematic stand-in, tt 27 C | Extracted cell | Status |
 |---|---|---|---|---|
@@ -76,14 +78,18 @@ against 1.1 s of simulation for the schematic stand-in).
 | decision_errors | at most 0 | 0 | 1 of 4 at every point | not met |
 | energy_per_decision | at most 400 fJ | 324 fJ | 1078 to 1169 fJ | not met |
 | offset_sigma | at most 5 mV | | 2.01 mV over 13 samples | not judged |
-| systematic_offset | at most 1 mV | 0.02 mV | -37.3 mV mean of 13 samples | not met |
-| kickback | at most 2.5 mV | 2.00 mV | | not judged |
-| kickback_common_mode | at most 10 mV | 2.21 mV | | not judged |
+| systematic_offset | at most 1 mV | 0.02 mV | 39.67 mV at tt, 27 C | not met |
+| kickback | at most 2.5 mV | 2.00 mV | 9.14 mV at tt, 27 C | not met |
+| kickback_common_mode | at most 10 mV | 2.21 mV | 6.21 mV at tt, 27 C | met at tt, 27 C only |
 | area | at most 3000 um2 | | 2217.5 um2 | met |
 
 The extracted cell trips 37 mV away from zero while the schematic built from the same design file
-trips at 0.02 mV, so the layout has an imbalance that LVS does not see, most likely in the wiring
-of x and y or of gp and gn. That offset also makes the -1 mV decision after +0.5 V wrong. The
+trips at 0.02 mV, so the layout has an imbalance that LVS does not see. Summed from the extracted
+netlist, gn has 3.00 fF to y while gp has 1.34 fF to x. The gates float during evaluation on about
+80 fF each, so when x and y fall by 1.8 V, gn is pulled down about 68 mV and gp about 30 mV, some
+38 mV of difference, which matches the offset. y also has 4.01 fF to clkc against 0.77 fF for x.
+The gate lines must be routed clear of x and y, or symmetrically, before the offset rows can be
+judged. The same offset makes the -1 mV decision after +0.5 V wrong. The
 energy is three times the schematic's, from the extracted wiring of the clock nets. Both are open
 in signoff/pending, with the two faults, which cannot be judged while the sound cell misses their
 rows. The offset histogram waits for a whole run of the 30 samples.
