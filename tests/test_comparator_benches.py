@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "comparator"
 TOY = (CASES / "toy.sp").read_text()
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
+MODELS = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
 STANDIN = f".lib {MODELS} tt\n" + (ROOT / "tests" / "cases" / "strongarm_standin.sp").read_text()
 VDD, PERIOD, WIDTH, EDGE = 1.8, 25e-9, 12.4e-9, 100e-12
 CSAMPLE = 600e-15
